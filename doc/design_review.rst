@@ -1,0 +1,170 @@
+==========================
+Arnad design review record
+==========================
+
+1. Plan review
+==============
+
+The plan was reviewed before any circuit existed. The table below lists each
+failing case that was shown, its severity, the fix taken into the design and
+the bench or run that covers it. Serious cases would have missed a binding
+limit of the specification, moderate ones would have eroded a margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Top plates reset to VCM (0.54 V at slow_cold) leave the OTA input pair
+       no headroom, or need a long pair whose capacitance halves the MDAC
+       feedback factor.
+     - serious
+     - Top plates reset to VCMI, a replica of the pair and tail in the bias
+       cell. VCM keeps the output common mode, MCS midscale and ladders.
+     - ``ota_ac`` headroom figures of tail, pair and cascodes at slow_cold;
+       ``mdac_settle`` (residue_settling) at slow_cold
+   * - DR-2
+     - Comparator banks decide while the node they read is released, so the
+       flash reads a moving residue.
+     - serious
+     - Three edges per phase: PxE opens the top plates, CMPx fires the bank,
+       Px releases the node at least 3 ns later.
+     - ``cmp_edge`` (flash input 0.5 LSB from a threshold, slow_cold),
+       ``clock_phases`` (phase_lead), ``adc`` at every corner
+   * - DR-3
+     - Power-down current counted on VDDA alone; VDDD blocks leak about
+       4.4 uA at fast_hot.
+     - serious
+     - pd.idd_ua sums VDDA and VDDD. VDDD logic sits behind minimum-length
+       headers, every static branch is cut by a minimum-length device.
+     - ``pd`` (pd_current) at fast_hot
+   * - DR-4
+     - The SC CMFB has no valid preset in power-down and the phases restart
+       before the bias is up, so wake-up reaches 5.5 to 8.8 us.
+     - serious
+     - RDY from the bias cell; the clock generator resumes at the next
+       sampling edge after RDY; CMFB capacitors preset between VCM and the
+       running CMFB bias until RDY; switched capacitor at least half the
+       sensing capacitor.
+     - ``wakeup`` at every corner, PD released at both CLK levels
+   * - DR-5
+     - CI estimate left out the 40-sample mismatch run (440 CPU-min).
+     - serious
+     - Mismatch samples limited to 1 CPU-min each with forced T codes on the
+       MDAC arrays alone; ``adc`` has minutes = 60.
+     - CPU seconds printed by ``adc`` and ``wakeup`` (cpu_s) and recorded in
+       the README
+   * - DR-6
+     - One ladder shared by banks that fire together: kickback of one bank
+       moves the other's thresholds by about 10 mV.
+     - moderate
+     - One ladder per bank, and no bank resets on another bank's firing edge.
+     - ``cmp_edge`` with SUBADC1 firing beside the flash
+   * - DR-7
+     - Long top-plate switches inject 110 fF of charge and turn off in 4 ns,
+       against a 1 ns advance.
+     - moderate
+     - Short top-plate switches (possible with VCMI), PxE lead set from their
+       turn-off at slow_cold.
+     - SHA third harmonic at slow_cold in the crossings run (not built yet,
+       listed in signoff/pending)
+   * - DR-8
+     - VALID ignores power-down and stays high over stale codes.
+     - moderate
+     - The encoder synchronises PD with two flip-flops and holds VALID low in
+       power-down and for a fixed count after release.
+     - ``wakeup`` (VALID must rise before the wake-up limit); encoder bench
+       and reset test (not built yet, listed)
+   * - DR-9
+     - End segments use the whole residue range, r = +/-1, which equals the
+       planned +/-0.25 V swing at 1.08 V.
+     - moderate
+     - Swing of +/-0.3 V per side at slow_cold with gain and settling held at
+       r = +/-1; the model clips at the measured swing; over-range inputs of
+       +/-1.1 of full scale give 0 and 1023.
+     - ``mdac_settle`` steps to r = +/-1 at every corner; over-range DC case
+       in the crossings run (not built yet, listed)
+   * - DR-10
+     - The feedback factor assumed 150 fF of OTA input capacitance.
+     - moderate
+     - VCMI (DR-1), so a short pair keeps the feedback factor near 0.10.
+     - ``mdac_settle`` at slow_cold
+   * - DR-11
+     - The DNL budget was a linear sum with wrong terms.
+     - moderate
+     - DNL budget taken from the model's Monte Carlo, comparator offset held
+       to sigma 4 mV at slow_cold.
+     - ``mismatch`` (mismatch_yield) and a comparator offset run (not built
+       yet, listed)
+   * - DR-12
+     - The OTA gain target equalled the limit, which is judged extracted.
+     - moderate
+     - 72 dB at the worst corner on the schematic.
+     - ``ota_ac`` (ota_gain)
+   * - DR-13
+     - The noise budget failed at fast_hot (SHA kT/C without 1/beta).
+     - moderate
+     - Cc about 3 pF per side with gm1 about 1.3 mS; noise tabulated at
+       fast_hot.
+     - the model's .noise estimate at fast_hot (sndr, not built yet, listed)
+
+2. Second review
+================
+
+A second reading of the plan and the specification found the cases below.
+Each was taken into the design or the bench list as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - With the switch drivers behind a header, their outputs sink to 0 V in
+       power-down and turn on every PMOS switch, joining VREFP to VCM through
+       28 merged capacitors and the inputs to the OTA outputs.
+     - serious
+     - Every switch gate driver is gated by PD on the ungated VDDD: NMOS
+       gates held at VSS, PMOS gates at VDDD, with stacked off devices so
+       nothing back-feeds the gated rail.
+     - ``pd`` rows pd_reference_current and pd_input_current at every corner
+   * - R2-2
+     - Input-switch distortion is worst at slow_cold near Nyquist, but the
+       model has no input-switch term and the transistor run has no noise,
+       so both SNDR rows can pass while the converter misses 56 dB.
+     - serious
+     - The model must take the sampling network's error against input level
+       and slope at each corner, through 200 ohm.
+     - model (not built yet, listed in signoff/pending with this rule)
+   * - R2-3
+     - The settled code came from the end of a 6 us record and VALID was not
+       checked, so a slow drift or an early VALID could pass.
+     - serious
+     - The settled code comes from a run at the same input that is never
+       powered down; VALID must rise and every valid code after the reported
+       time stays within 2 LSB; the count is fixed in the encoder
+       (WAKE_CYCLES).
+     - ``wakeup`` (wakeup), arnad/measure.py tests
+   * - R2-4
+     - The OTA had no RDY port, so its CMFB preset was released when PD fell,
+       with its capacitors charged to the dead bias level.
+     - serious
+     - RDY added to the ota ports. The preset holds while PD is high or RDY
+       is low, and the CMFB bias branch starts when PD falls.
+     - ``wakeup`` at every corner
+   * - R2-5
+     - The first-stage MDAC was never checked or extracted as one layout, so
+       crossed or heavy wires between OTA and array would go unseen.
+     - serious
+     - The drawn MDAC1 core is to be one cell of kind analog with its own DRC
+       and LVS, and mdac_settle runs on its extracted netlist.
+     - drawn core (not built yet, listed in signoff/pending with this rule)

@@ -1,0 +1,121 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix.
+
+## 1. Encoder inputs scrambled in d_cosim
+
+The encoder saw the clock on the wrong bit and lost 14 thermometer bits when its
+46 inputs came through one 46-bit port. Icarus's d_cosim shim maps a port wider
+than 32 bits into its low word only, so the upper elements overwrite the lower.
+The wrapper `tb/encoder_cosim.sv` now takes four ports of at most 32 bits
+(control, T1, T2, T3), whose order was checked with a walking-one deck.
+
+## 2. Code record left empty
+
+The wrapper's `$fstrobe` rows never reached `codes.txt`, because the file is not
+closed when ngspice ends the run. Each row is now written with `$fdisplay` 1 ns
+after the clock edge and flushed at once.
+
+## 3. Telescopic OTA without headroom across corners
+
+The first OTA had a telescopic first stage. At 1.08 V the second stage's gate
+level moved the wrong way over corners, and the pair or its cascodes entered
+triode at fast_hot (-87 mV of Vds - Vdsat). The first stage is now a folded
+cascode, so the node that drives the second stage is free of the input stack.
+
+## 4. Common-mode feedback of the wrong sign
+
+A non-inverting switched-capacitor CMFB that drove a first-stage gate closed
+the common-mode loop with positive feedback, and the outputs went to a rail.
+The CMFB now steers the diode that biases the folding sinks through a PMOS, so
+a high output common mode lowers the load current.
+
+## 5. CMFB preset fought by the OTA
+
+The preset charge came out wrong because the OTA drove the sense capacitors
+through the same switches that preset them. The sense capacitors now take VCM
+through their own switches, and the sense-phase switches are off during the
+preset.
+
+## 6. Ready flag ahead of the OTA bias
+
+RDY rose at about half of the final bias current, before each OTA's CMFB bias
+had settled, and the output common mode started 0.2 V high and took about ten
+cycles to recover. A 3 pF delay on the ready node holds RDY until the currents
+are up.
+
+## 7. Flip-around switch pole in the SHA loop
+
+With a 4/8 um flip switch the SHA loop (feedback factor 0.88) had -36 degrees of
+phase margin at slow_cold, because the switch resistance and Cs placed a pole
+near crossover. The flip switch is 20 um NMOS with 40 um PMOS at minimum
+length, about 200 ohm at slow_cold.
+
+## 8. No operating point for the switched-capacitor CMFB
+
+ngspice gives the SC CMFB control node no usable DC value: it is set by switch
+leakage and the outputs go to a rail, and neither .nodeset, .ic nor a transient
+operating point mends it. Every OTA bench is therefore a transient that runs
+the real preset and refresh phases.
+
+## 9. Output short too weak to clear the previous residue
+
+With a 2/4 um output short the open-loop OTA held the previous residue
+(-0.38 V) through sampling, and amplification then slewed from it, giving a
+residue error of 0.117 % at slow_cold against the 0.1 % limit. The short is
+20/40 um with drivers of its own (0.074 %).
+
+## 10. Shared drivers for the output short and the input switches
+
+The larger output short on the input-switch drivers would have slowed their
+turn-off past the 1 to 4 ns non-overlap. The short has its own drivers and the
+input-switch drivers were enlarged.
+
+## 11. SHA top-plate switches at an assumed VCMI
+
+The first SHA used minimum-length transmission gates to a VCMI of 0.45 V and
+gave a third harmonic of -73.6 dBc at slow_cold with an ideal amplifier. The
+real VCMI is 0.34 to 0.43 V, where NMOS-only top-plate switches are strong
+enough, and with them the third harmonic fell to -129 dBc. Both changes were
+made together, so the cause is not isolated.
+
+## 12. Residue bench load too slow to simulate
+
+A second mdac_array as the load of the residue bench took 8.5 CPU minutes at
+typical. A load of unit capacitors and switches with the same sampling
+network cut it to 2 to 4 minutes.
+
+## 13. Comparator kickback through a common tail
+
+With the StrongARM's common tail, each strobe pulled the flash ladder taps down
+by about 0.3 V, and comparators 62 to 125 mV from their thresholds decided
+wrong (7 errors at typical). The clock switches now sit at the pair drains and
+the pair sources at VSS, so no tail swings under the gates. The kick fell to
+about 10 mV and the bank current to a quarter.
+
+## 14. Internal net shorted to a port by case
+
+The clock generator's internal nets cmpa and cmpb were the ports CMPA and CMPB,
+because SPICE ignores case, and the strobe logic was shorted to its outputs.
+The nets are named strobe_a and strobe_b.
+
+## 15. Runt strobes at restart
+
+CMPA built as CLK and not P2E and not P1 fired a runt at the first P1 after a
+restart, and CMPB stayed high while the generator was idle with CLK low. The
+strobes are CMPA = CLK and not P2E and P2, and CMPB = not CLK and not P1E and P1.
+
+## 16. Flash bench at a numerical limit
+
+The first flash decision bench held the input 0.49 mV from a threshold, 64
+times less than half an LSB at the flash input (31 mV). The residual kickback
+of about 0.5 mV then decided the result, and it changed with the simulator's
+step limit (3 errors at typical with 0.5 ns, none with 1 ns). The bench now
+holds the input 5 mV from the threshold, the residue that a released node
+misread in the plan's review.
+
+## 17. ngspice control language
+
+In a `.control` block `>` inside `let` is taken as output redirection and `&`
+is no logical AND, so the benches compare with `gt` and `lt` and combine with
+products.
