@@ -13,7 +13,7 @@ from arnad.spice import BenchError
 
 SAMPLES = 32
 CYCLES = 15
-SEGMENTS = 2
+SEGMENTS = 4
 AMPLITUDE_DBFS = -1.0
 FULL_SCALE_VPP = 1.0
 START_PD_NS = 100.0
@@ -30,10 +30,10 @@ POWER_SOURCES = {
 
 
 def segment_runs():
-    """The 32-sample record in two runs side by side, 16 codes each.
+    """The 32-sample record in four runs side by side, 8 codes each.
 
-    A run after the first advances the sine by 16 periods of the clock, which
-    is 7.5 input cycles, so its codes continue the record of the run before.
+    Each run advances the sine by 8 periods of the clock (3.75 input cycles)
+    on the run before, so its codes continue that run's record.
     Each run starts in power-down and wakes as in use, because the SC CMFB
     has no DC operating point, and its codes count from the first with VALID.
     """
@@ -95,7 +95,10 @@ def supply_power(log_path):
 def main():
     try:
         runs, first_ns = segment_runs()
-        results = run_converters(runs)
+        # The typical corner, which gates the first landing, takes the cores
+        # first when every corner runs at once.
+        niceness = 0 if os.environ.get("SIGNOFF_CORNER") == "typ" else 5
+        results = run_converters(runs, niceness=niceness)
         per_segment = SAMPLES // SEGMENTS
         codes = np.concatenate([segment_codes(results[name][0], first_ns, per_segment)
                                 for name in runs])

@@ -76,7 +76,7 @@ def run_converter(name, title, params, stop, control=""):
     return folder, run_ngspice(folder, f"{name}.sp")
 
 
-def run_converters(runs):
+def run_converters(runs, niceness=0):
     """Runs several decks side by side, one ngspice thread each.
 
     runs maps a name to (title, params, stop[, control]); returns
@@ -84,6 +84,6 @@ def run_converters(runs):
     """
     folders = {name: prepare(name, *run) for name, run in runs.items()}
     with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        futures = {name: pool.submit(run_ngspice, folder, f"{name}.sp")
+        futures = {name: pool.submit(run_ngspice, folder, f"{name}.sp", niceness=niceness)
                    for name, folder in folders.items()}
         return {name: (folders[name], future.result()) for name, future in futures.items()}

@@ -37,12 +37,13 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, deck_name, log_name="ngspice.log"):
+def run_ngspice(folder, deck_name, log_name="ngspice.log", niceness=0):
     """Runs one deck in batch mode, one thread, and returns its CPU seconds."""
     log_path = Path(folder) / log_name
     with open(log_path, "w") as log:
         process = subprocess.Popen(
-            ["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT
+            ["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            preexec_fn=(lambda: os.nice(niceness)) if niceness else None,
         )
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -53,7 +53,8 @@ def settled_code(folder):
 
 def main():
     try:
-        results = run_converters(runs())
+        # The wake-up runs yield to the SNDR runs when both share the cores.
+        results = run_converters(runs(), niceness=10)
         reference = settled_code(results["reference"][0])
         times = {}
         for name, release_ns in RELEASES_NS.items():

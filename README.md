@@ -52,7 +52,24 @@ run is `signoff run signoff/arnad.toml` in CI. The rows still open are listed in
 | SNDR, model (sndr) | >= 56 dB | not built | not built | not built | model |
 | Mismatch yield (mismatch_yield) | >= 95 % | | not built | | model with schematic residues |
 
-## 3. Files
+## 3. Simulation time
+
+One whole-converter run costs far more than the plan's estimate of 35 s a
+conversion. The first two clock periods of a run at typical took 4.6 CPU
+minutes (sign-off run of this commit, adc bench), and about 1.2 us of converter
+time took 400 to 500 CPU seconds in the scratch runs that chose the simulator
+settings. Each clock edge brings some 500 time points, from the comparators,
+switch drivers and phase buffers. The adc bench therefore splits its 32-sample
+record into four runs of 8 codes side by side, and the wake-up bench runs its
+three records side by side. The CPU seconds of each are printed as cpu_s.
+
+XSPICE holds the truncation tolerance (trtol) at 1 in a deck with the encoder.
+Raising it halves the time points, but the whole converter then stops on
+'timestep too small' at a P1 falling edge, so it stays at 1. At slow_cold the
+whole converter finds no operating point in power-down yet, and one wake-up
+run at typical stops at 540 ns; both are listed in `signoff/pending`.
+
+## 4. Files
 
 The table below lists where each part of the design is kept.
 
@@ -67,7 +84,7 @@ The table below lists where each part of the design is kept.
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review record, design failures, attempt records |
 
-## 4. Use
+## 5. Use
 
 The project needs `signoff`, the sign-off command installed on this machine.
 It judges every bench against the specification's limits, and only a last

@@ -119,3 +119,37 @@ misread in the plan's review.
 In a `.control` block `>` inside `let` is taken as output redirection and `&`
 is no logical AND, so the benches compare with `gt` and `lt` and combine with
 products.
+
+## 18. Whole converter stops with a raised truncation tolerance
+
+XSPICE holds trtol at 1 in any deck with 'A' devices, and raising it again
+(`set xtrtol`) roughly halves the time points of a whole-converter run. With
+xtrtol of 2, 4 or 7, gear or trapezoidal integration, and with rshunt, gmin,
+abstol, vntol or itl4 changed, the run stopped on 'timestep too small' at
+879 ns, a P1 falling edge (1129 ns in some settings, 262 ns with an earlier
+cut of the cells). The SHA with either MDAC alone passed. The cause is not
+isolated, so the converter benches keep trtol at 1 and split the 32-sample
+record into four runs side by side to hold the wall time of one run to under
+an hour.
+
+## 19. Comparator memory through its output stage
+
+The StrongARM outputs drove the Q and QB pull-up PMOS directly, so their load
+followed the held Q, and any decision within about 20 mV flipped the previous
+output. All three flash decisions 5 mV from the threshold of T9 came out wrong.
+The outputs now drive only the set/reset inverters, and Q and QB are NMOS
+pull-downs into a cross-coupled keeper. The hysteresis is below 0.5 mV at every
+corner.
+
+## 20. Decision time that hid a wrong decision
+
+The flash bench timed the first crossing of T9 after the strobe without
+checking where T9 started, so a wrong earlier decision read as 0.017 ns. The
+bench now adds 1 s unless T9 sat on its old side just before the strobe.
+
+## 21. Clock edges counted twice by the encoder bridge
+
+In the whole converter VALID rose three clock periods early and the stage codes
+came out misaligned. The encoder's input bridge had thresholds of 0.5 and
+0.6 V, and a time point inside that band gives an unknown, so Verilog saw each
+CLK edge as two (1 to x, x to 0). The bridge now has one threshold of 0.55 V.
