@@ -38,7 +38,8 @@ def segment_runs():
     has no DC operating point, and its codes count from the first with VALID.
     """
     per_segment = SAMPLES // SEGMENTS
-    amplitude = FULL_SCALE_VPP * 10 ** (AMPLITUDE_DBFS / 20)
+    # peak differential volts: full scale is 1 Vpp, so 0.5 V peak
+    amplitude = FULL_SCALE_VPP / 2 * 10 ** (AMPLITUDE_DBFS / 20)
     fin = CYCLES / SAMPLES * CLOCK_HZ
     period_ns = PERIOD * 1e9
     first_ns = first_valid_ns(START_PD_NS)

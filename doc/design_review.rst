@@ -34,8 +34,9 @@ limit of the specification, moderate ones would have eroded a margin.
      - serious
      - Three edges per phase: PxE opens the top plates, CMPx fires the bank,
        Px releases the node at least 3 ns later.
-     - ``cmp_edge`` (flash input 0.5 LSB from a threshold, slow_cold),
-       ``clock_phases`` (phase_lead), ``adc`` at every corner
+     - ``cmp_edge`` (flash input 5 mV from a threshold, 0.16 LSB at the
+       flash input, every corner), ``clock_phases`` (phase_lead), ``adc`` at
+       every corner
    * - DR-3
      - Power-down current counted on VDDA alone; VDDD blocks leak about
        4.4 uA at fast_hot.

@@ -19,14 +19,7 @@ module encoder #(
     // ones count
     // A count of set bits ignores where a bubble sits, so one flipped
     // comparator costs at most one code step.
-    function automatic logic [3:0] ones14(input logic [14:1] t);
-        logic [3:0] n;
-        n = '0;
-        for (int i = 1; i <= 14; i++) n = n + 4'(t[i]);
-        return n;
-    endfunction
-
-    function automatic logic [3:0] ones15(input logic [15:1] t);
+    function automatic logic [3:0] ones(input logic [15:1] t);
         logic [3:0] n;
         n = '0;
         for (int i = 1; i <= 15; i++) n = n + 4'(t[i]);
@@ -41,19 +34,19 @@ module encoder #(
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) code2_q <= '0;
-        else        code2_q <= ones14(T2);
+        else        code2_q <= ones({1'b0, T2});
     end
 
     // overlap and add
     logic [9:0] sum;
-    assign sum = {code1_q, 6'b0} + {3'b0, code2_q, 3'b0} + {6'b0, ones15(T3)};
+    assign sum = {code1_q, 6'b0} + {3'b0, code2_q, 3'b0} + {6'b0, ones(T3)};
 
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             code1_q <= '0;
             D       <= '0;
         end else begin
-            code1_q <= ones14(T1);
+            code1_q <= ones({1'b0, T1});
             D       <= sum;
         end
     end

@@ -1,8 +1,9 @@
 * ===========================================================================
 * converter.inc: whole-converter bench around adc_core and the encoder
 * ===========================================================================
-* The including deck sets .param period, fin, amplitude, phase, xdc, pd_on,
-* pd_fall_ns and rst_ns, and the d_cosim model encoder_model.
+* The including deck sets .param period, fin, amplitude (differential peak),
+* phase, xdc, pd_on, pd_fall_ns and rst_ns, and the d_cosim model
+* encoder_model.
 
 * ---------------------------------------------------------------------------
 * Supplies and references

@@ -37,20 +37,31 @@ run is `signoff run signoff/arnad.toml` in CI. The rows still open are listed in
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| OTA DC gain (ota_gain) | >= 68 dB | 73.1 | 72.1 | 72.3 | schematic, signoff sim ota_ac |
-| OTA phase margin (ota_stability) | >= 60 deg | 74.9 | 74.8 | 74.9 | schematic, signoff sim ota_loop |
-| CMFB phase margin (cmfb_stability) | >= 45 deg | 62.5 | 63.3 | 61.7 | schematic, signoff sim ota_loop |
-| Bias start-up (bias_startup) | <= 2 us | 0.97 | 1.04 | 0.97 | schematic, signoff sim bias_startup |
-| Residue settling (residue_settling) | <= 0.1 % | 0.0056 | 0.074 | 0.0008 | schematic, signoff sim mdac_settle |
-| Power-down current (pd_current) | <= 3 uA | | | 1.09 | schematic, signoff sim pd |
+| OTA DC gain (ota_gain) | >= 68 dB | 73.1 | 72.1 | 72.3 | schematic, sign-off run, ota_ac |
+| OTA unity-gain frequency, MDAC load | 75 MHz planned | 72.3 | 53.5 | 98.7 | schematic, sign-off run, ota_ac |
+| OTA phase margin (ota_stability) | >= 60 deg | 74.9 | 74.8 | 74.9 | schematic, sign-off run, ota_loop |
+| CMFB phase margin (cmfb_stability) | >= 45 deg | 62.5 | 63.3 | 61.7 | schematic, sign-off run, ota_loop |
+| Bias start-up (bias_startup) | <= 2 us | 0.98 | 1.04 | 0.97 | schematic, sign-off run, bias_startup |
+| Residue settling (residue_settling) | <= 0.1 % | 0.0056 | 0.074 | 0.0008 | schematic, sign-off run, mdac_settle |
+| Power-down current (pd_current) | <= 3 uA | | | 1.09 | schematic, sign-off run, pd |
+| Power-down reference current | <= 1 uA | 0.027 | no operating point | 0.34 | schematic, sign-off run, pd |
+| Power-down input current | <= 1 uA | 0.005 | no operating point | 0.04 | schematic, sign-off run, pd |
+| Flash decisions 5 mV from a threshold | 0 errors | 0 | 0 | 0 | schematic, sign-off run, cmp_edge |
+| Phase non-overlap, min and max | 1 to 4 ns | 1.69 | 2.87 | 1.15 | schematic, sign-off run, clock_phases |
+| Top-plate phase lead (phase_lead) | >= 3 ns | 4.10 | 5.79 | 3.30 | schematic, sign-off run, clock_phases |
 | Encoder bench errors (encoder_bench) | 0 | 0 | | | RTL, signoff sim encoder |
 | Encoder unknown outputs after reset (encoder_reset) | 0 | 0 | | | RTL, signoff sim encoder |
 | Flow violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 225.1, 0.09 | | | routed encoder, signoff sim flow |
-| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | pending | pending | pending | schematic, adc bench |
-| Active power (active_power) | <= 6 mW | pending | | | schematic, adc bench |
-| Wake-up (wakeup) | <= 5 us | pending | pending | pending | schematic, wakeup bench |
+| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | ADC_TYP | no operating point | not run to the end | schematic, signoff sim adc |
+| Active power (active_power) | <= 6 mW | POWER_TYP | | | schematic, signoff sim adc |
+| Wake-up (wakeup) | <= 5 us | stops at 540 ns | no operating point | not finished | schematic, sign-off run, wakeup |
 | SNDR, model (sndr) | >= 56 dB | not built | not built | not built | model |
 | Mismatch yield (mismatch_yield) | >= 95 % | | not built | | model with schematic residues |
+
+The sign-off run is the clean-clone run of `.ci/run` on the second commit of
+this work, stopped before its whole-converter benches finished because their
+stimulus was at twice full scale. The adc figures come from `signoff sim` of
+the corrected bench.
 
 ## 3. Simulation time
 

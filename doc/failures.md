@@ -153,3 +153,11 @@ In the whole converter VALID rose three clock periods early and the stage codes
 came out misaligned. The encoder's input bridge had thresholds of 0.5 and
 0.6 V, and a time point inside that band gives an unknown, so Verilog saw each
 CLK edge as two (1 to x, x to 0). The bridge now has one threshold of 0.55 V.
+
+## 22. Sine stimulus at twice full scale
+
+The first whole-converter SNDR run clipped at codes 0 and 1023 with an apparent
+gain of two, because the bench took the -1 dBFS level of a 1 Vpp full scale as
+a peak differential amplitude of 0.89 V instead of 0.45 V. The adc bench now
+sets the peak to half of the full-scale span, and the power-down bench's idle
+sine was corrected with it.
