@@ -52,8 +52,8 @@ run is `signoff run signoff/arnad.toml` in CI. The rows still open are listed in
 | Encoder bench errors (encoder_bench) | 0 | 0 | | | RTL, signoff sim encoder |
 | Encoder unknown outputs after reset (encoder_reset) | 0 | 0 | | | RTL, signoff sim encoder |
 | Flow violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 225.1, 0.09 | | | routed encoder, signoff sim flow |
-| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | ADC_TYP | no operating point | not run to the end | schematic, signoff sim adc |
-| Active power (active_power) | <= 6 mW | POWER_TYP | | | schematic, signoff sim adc |
+| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 60.6 (SFDR 63.2) | no operating point | not run to the end | schematic, signoff sim adc |
+| Active power (active_power) | <= 6 mW | 3.20 | | | schematic, signoff sim adc |
 | Wake-up (wakeup) | <= 5 us | stops at 540 ns | no operating point | not finished | schematic, sign-off run, wakeup |
 | SNDR, model (sndr) | >= 56 dB | not built | not built | not built | model |
 | Mismatch yield (mismatch_yield) | >= 95 % | | not built | | model with schematic residues |
@@ -63,13 +63,19 @@ this work, stopped before its whole-converter benches finished because their
 stimulus was at twice full scale. The adc figures come from `signoff sim` of
 the corrected bench.
 
+The spectrum below is that of the 32 codes of the typical run (schematic,
+`signoff sim signoff/arnad.toml adc --corner typ`), written by `make adc` with
+`arnad/plot_spectrum.py`.
+
+![Spectrum at typical](doc/spectrum_typ.png)
+
 ## 3. Simulation time
 
 One whole-converter run costs far more than the plan's estimate of 35 s a
-conversion. The first two clock periods of a run at typical took 4.6 CPU
-minutes (sign-off run of this commit, adc bench), and about 1.2 us of converter
-time took 400 to 500 CPU seconds in the scratch runs that chose the simulator
-settings. Each clock edge brings some 500 time points, from the comparators,
+conversion. The four runs of the adc bench at typical (7.4 us of converter
+time each, signoff sim adc) took 11551 CPU seconds together, about
+361 s a conversion, and about 1.2 us of converter time took 400 to 500
+CPU seconds in the scratch runs that chose the simulator settings. Each clock edge brings some 500 time points, from the comparators,
 switch drivers and phase buffers. The adc bench therefore splits its 32-sample
 record into four runs of 8 codes side by side, and the wake-up bench runs its
 three records side by side. The CPU seconds of each are printed as cpu_s.
