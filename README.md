@@ -51,7 +51,7 @@ run is `signoff run signoff/arnad.toml` in CI. The rows still open are listed in
 | Top-plate phase lead (phase_lead) | >= 3 ns | 4.10 | 5.79 | 3.30 | schematic, sign-off run, clock_phases |
 | Encoder bench errors (encoder_bench) | 0 | 0 | | | RTL, signoff sim encoder |
 | Encoder unknown outputs after reset (encoder_reset) | 0 | 0 | | | RTL, signoff sim encoder |
-| Flow violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 225.1, 0.09 | | | routed encoder, signoff sim flow |
+| Flow violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 224.5, 0.40 | | | routed encoder, signoff sim flow |
 | SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 60.6 (SFDR 63.2) | no operating point | not run to the end | schematic, signoff sim adc |
 | Active power (active_power) | <= 6 mW | 3.20 | | | schematic, signoff sim adc |
 | Wake-up (wakeup) | <= 5 us | stops at 540 ns | no operating point | not finished | schematic, sign-off run, wakeup |
