@@ -96,8 +96,8 @@ def supply_power(log_path):
 def main():
     try:
         runs, first_ns = segment_runs()
-        # The typical corner, which gates the first landing, takes the cores
-        # first when every corner runs at once.
+        # The typical corner takes the cores first when every corner runs at
+        # once, so its record finishes inside the bench's time limit.
         niceness = 0 if os.environ.get("SIGNOFF_CORNER") == "typ" else 5
         results = run_converters(runs, niceness=niceness)
         per_segment = SAMPLES // SEGMENTS

@@ -70,12 +70,6 @@ def prepare(name, title, params, stop, control=""):
     return folder
 
 
-def run_converter(name, title, params, stop, control=""):
-    """Writes and runs one whole-converter deck; returns its folder and CPU seconds."""
-    folder = prepare(name, title, params, stop, control)
-    return folder, run_ngspice(folder, f"{name}.sp")
-
-
 def run_converters(runs, niceness=0):
     """Runs several decks side by side, one ngspice thread each.
 
