@@ -4,8 +4,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/arnad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl test check signoff adc clean
+.PHONY: all setup rtl test check signoff adc settings-check clean
 
 all: rtl
 
@@ -35,11 +36,11 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: setup rtl
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # ---------------------------------------------------------------------------
@@ -48,6 +49,19 @@ check: setup rtl
 adc: setup rtl
 	$(SIGNOFF) sim $(CONFIG) adc --corner typ
 	$(PYTHON) -m arnad.plot_spectrum build/signoff/arnad.sim.adc/spec/adc/typ doc/spectrum_typ.png
+
+# ---------------------------------------------------------------------------
+# The adc record at the tight and the fast simulator settings
+# ---------------------------------------------------------------------------
+ADC_RUN := build/signoff/arnad.sim.adc/spec/adc/typ
+
+settings-check: setup rtl
+	rm -rf build/settings && mkdir -p build/settings
+	ARNAD_SETTINGS=tight $(SIGNOFF) sim $(CONFIG) adc --corner typ
+	cp -r $(ADC_RUN) build/settings/tight
+	ARNAD_SETTINGS=fast $(SIGNOFF) sim $(CONFIG) adc --corner typ
+	cp -r $(ADC_RUN) build/settings/fast
+	$(PYTHON) -m arnad.compare_settings build/settings/tight build/settings/fast
 
 clean:
 	rm -rf build

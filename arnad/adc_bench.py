@@ -13,7 +13,7 @@ from arnad.spice import BenchError
 
 SAMPLES = 32
 CYCLES = 15
-SEGMENTS = 4
+SEGMENTS = 2
 AMPLITUDE_DBFS = -1.0
 FULL_SCALE_VPP = 1.0
 START_PD_NS = 100.0
@@ -30,12 +30,12 @@ POWER_SOURCES = {
 
 
 def segment_runs():
-    """The 32-sample record in four runs side by side, 8 codes each.
+    """The 32-sample record in two runs side by side, 16 codes each.
 
-    Each run advances the sine by 8 periods of the clock (3.75 input cycles)
-    on the run before, so its codes continue that run's record.
-    Each run starts in power-down and wakes as in use, because the SC CMFB
-    has no DC operating point, and its codes count from the first with VALID.
+    The second run advances the sine by 16 periods of the clock (7.5 input
+    cycles) on the first, so its codes continue that run's record. Each run
+    starts in power-down and wakes as in use, because the SC CMFB has no DC
+    operating point, and its codes count from the first with VALID.
     """
     per_segment = SAMPLES // SEGMENTS
     # peak differential volts: full scale is 1 Vpp, so 0.5 V peak
@@ -63,7 +63,7 @@ def segment_runs():
         }
         title = f"Arnad whole converter, coherent sine, codes {segment * per_segment} to {(segment + 1) * per_segment - 1}"
         runs[f"adc{segment}"] = (title, params, stop, measures)
-    return runs, first_ns
+    return runs, first_ns, stop
 
 
 def segment_codes(folder, first_ns, count):
@@ -95,11 +95,8 @@ def supply_power(log_path):
 
 def main():
     try:
-        runs, first_ns = segment_runs()
-        # The typical corner takes the cores first when every corner runs at
-        # once, so its record finishes inside the bench's time limit.
-        niceness = 0 if os.environ.get("SIGNOFF_CORNER") == "typ" else 5
-        results = run_converters(runs, niceness=niceness)
+        runs, first_ns, stop = segment_runs()
+        results = run_converters(runs)
         per_segment = SAMPLES // SEGMENTS
         codes = np.concatenate([segment_codes(results[name][0], first_ns, per_segment)
                                 for name in runs])
@@ -110,12 +107,14 @@ def main():
         return 1
 
     cpu = sum(cpu for _, cpu in results.values())
+    converter_us = SEGMENTS * stop * 1e6
     folder = results["adc0"][0].parent
     np.savetxt(folder / "window_codes.txt", codes, fmt="%d")
     print(f"sndr_db = {spectrum.sndr_db:.3f}")
     print(f"sfdr_db = {spectrum.sfdr_db:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_per_us = {cpu / converter_us:.1f}")
     return 0
 
 

@@ -1,16 +1,17 @@
 # ===========================================================================
 # converter.py: whole-converter decks for the command benches
 # ===========================================================================
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from arnad.encoder_model import WAKE_CYCLES
 from arnad.spice import ROOT, BenchError, corner_environment, run_ngspice, write_spiceinit
 
 CLOCK_HZ = 2e6
 PERIOD = 1.0 / CLOCK_HZ
 PERIOD_NS = PERIOD * 1e9
 RESET_NS = 100.0
-WAKE_CYCLES = 5
 LEVELS = ("sha", "mdac", "subadc", "flash", "adc_core")
 DEFAULTS = {
     "fin": 0.0,
@@ -23,9 +24,53 @@ DEFAULTS = {
 }
 
 # CLK rises a quarter period into each period and falls three quarters in
+CLK_RISE_NS = 0.25 * PERIOD_NS
 CLK_FALL_NS = 0.75 * PERIOD_NS
 
+# ---------------------------------------------------------------------------
+# Simulator settings
+# ---------------------------------------------------------------------------
+# Every CLK edge sets off the phase buffers, the comparators' regeneration,
+# the delayed fall of Px (3.3 to 5.8 ns over corners), the non-overlap (1.2 to
+# 2.9 ns) and the other phase's OTA step. A breakpoint every nanosecond over
+# the first 16 ns after each edge, twice the slowest of those delays, holds the
+# step short wherever a node can snap. Outside the windows the relaxed
+# tolerances take long steps through the amplification tails.
+SWITCHING_WINDOW_NS = 16.0
+BREAKPOINT_STEP_NS = 1.0
 
+SETTINGS = {
+    "tight": {"options": "", "xtrtol": None, "breakpoints": False},
+    "fast": {"options": ".options reltol=1e-3", "xtrtol": 7, "breakpoints": True},
+}
+
+
+def settings_name():
+    name = os.environ.get("ARNAD_SETTINGS", "fast")
+    if name not in SETTINGS:
+        raise BenchError(f"ARNAD_SETTINGS={name!r}: choose one of {', '.join(SETTINGS)}")
+    return name
+
+
+def breakpoint_source(stop_ns):
+    """A bench-only PWL source whose corners are the breakpoints."""
+    corners = []
+    level = 0
+    edge = CLK_RISE_NS
+    while edge < stop_ns:
+        steps = int(SWITCHING_WINDOW_NS / BREAKPOINT_STEP_NS)
+        for k in range(steps + 1):
+            corners.append(f"{edge + k * BREAKPOINT_STEP_NS:.3f}n {level}")
+            level ^= 1
+        edge += PERIOD_NS / 2
+    rows = [" ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
+    body = "\n+ ".join(rows)
+    return f"VBREAK breaks 0 pwl(\n+ {body})\nRBREAK breaks 0 1k\n"
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
 def first_valid_ns(release_ns):
     """Time of the first code with VALID high after PD falls at release_ns.
 
@@ -37,20 +82,24 @@ def first_valid_ns(release_ns):
     return first_edge + (2 + WAKE_CYCLES) * PERIOD_NS
 
 
-def deck_text(title, header, netlist, params, stop, control):
+def deck_text(title, header, netlist, params, stop, control, settings="fast"):
+    chosen = SETTINGS[settings]
     values = dict(DEFAULTS, period=PERIOD, **params)
     param_line = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     includes = "\n".join(f".include {ROOT}/top/{level}.spice" for level in LEVELS)
     vvp = ROOT / "build" / "rtl" / "encoder_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run 'make rtl' first")
+    breaks = breakpoint_source(stop * 1e9) if chosen["breakpoints"] else ""
     return f"""{title}
 .include {header}
 .include {netlist}
 {includes}
+{chosen["options"]}
 .param {param_line}
 .model encoder_model d_cosim simulation="ivlng" sim_args=["{vvp}"]
 .include {ROOT}/tb/converter.inc
+{breaks}
 .control
 save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch
 tran 5n {stop:.6e}
@@ -60,24 +109,30 @@ tran 5n {stop:.6e}
 """
 
 
-def prepare(name, title, params, stop, control=""):
+def prepare(name, title, params, stop, control="", settings="fast"):
     env = corner_environment()
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    deck = deck_text(title, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params, stop, control)
+    xtrtol = SETTINGS[settings]["xtrtol"]
+    if xtrtol:
+        with open(folder / ".spiceinit", "a") as init:
+            init.write(f"set xtrtol={xtrtol}\n")
+    deck = deck_text(title, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params, stop,
+                     control, settings)
     (folder / f"{name}.sp").write_text(deck)
     return folder
 
 
-def run_converters(runs, niceness=0):
+def run_converters(runs, settings=None):
     """Runs several decks side by side, one ngspice thread each.
 
     runs maps a name to (title, params, stop[, control]); returns
     name -> (folder, CPU seconds).
     """
-    folders = {name: prepare(name, *run) for name, run in runs.items()}
+    chosen = settings or settings_name()
+    folders = {name: prepare(name, *run, settings=chosen) for name, run in runs.items()}
     with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        futures = {name: pool.submit(run_ngspice, folder, f"{name}.sp", niceness=niceness)
+        futures = {name: pool.submit(run_ngspice, folder, f"{name}.sp")
                    for name, folder in folders.items()}
         return {name: (folders[name], future.result()) for name, future in futures.items()}

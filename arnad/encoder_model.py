@@ -3,7 +3,7 @@
 # ===========================================================================
 from dataclasses import dataclass, field
 
-WAKE_CYCLES = 5
+WAKE_CYCLES = 2
 
 
 def ones(bits):

@@ -105,6 +105,21 @@ def coherent_spectrum(codes, cycles):
 # ---------------------------------------------------------------------------
 # Wake-up
 # ---------------------------------------------------------------------------
+def settled_code(record, after_ns, count=4):
+    """Median of the record's last count valid codes, which must all come at
+    or after after_ns and lie within one code of each other."""
+    late = record.valid & (record.time_ns >= after_ns)
+    codes = record.code[late]
+    if codes.size < count or not record.valid[-count:].all():
+        raise MeasurementError(
+            f"the record ends with fewer than {count} valid codes after {after_ns} ns"
+        )
+    last = codes[-count:]
+    if np.ptp(last) > 1:
+        raise MeasurementError(f"the last codes {list(last)} have not settled")
+    return int(np.median(last))
+
+
 def wakeup_time_us(record, release_ns, settled_code, tolerance=2):
     """Time from power-down release to the first valid code after which every
     valid code stays within the tolerance of the settled code.

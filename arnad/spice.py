@@ -25,9 +25,6 @@ def corner_environment():
 
 def write_spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    # XSPICE holds trtol at 1 in a deck with 'A' devices. Raising it again
-    # (xtrtol 2 to 7) halves the time points, but the whole converter then
-    # stops on 'timestep too small' at a P1 falling edge, so it stays at 1.
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set norefvalue"]
     for model in OSDI_MODELS:
         path = kit / "osdi" / model
@@ -37,13 +34,12 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, deck_name, log_name="ngspice.log", niceness=0):
+def run_ngspice(folder, deck_name, log_name="ngspice.log"):
     """Runs one deck in batch mode, one thread, and returns its CPU seconds."""
     log_path = Path(folder) / log_name
     with open(log_path, "w") as log:
         process = subprocess.Popen(
-            ["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-            preexec_fn=(lambda: os.nice(niceness)) if niceness else None,
+            ["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT
         )
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -169,3 +169,74 @@ Each was taken into the design or the bench list as shown.
      - The drawn MDAC1 core is to be one cell of kind analog with its own DRC
        and LVS, and mdac_settle runs on its extracted netlist.
      - drawn core (not built yet, listed in signoff/pending with this rule)
+
+3. Review of the first transistor-level circuit
+===============================================
+
+The first whole-converter circuit was reviewed by reading every cell, level,
+bench and measurement script, by a profile of the whole-converter deck at
+typical and by a bisection of the power-down operating point at slow_cold.
+The table below lists each case with its fix and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The first-stage residue is 0.65 to 1.13 % short at r = +/-1, because
+       the OTA gain was measured at 40 % of the residue swing and a PMOS
+       cascode sat in triode at fast_hot.
+     - serious
+     - ota_gain is the smallest incremental gain over r from -1 to +1, every
+       OTA device keeps 50 mV of Vds - Vdsat over that swing, and the settled
+       residue is held against its ideal value.
+     - ``ota_ac`` (ota_gain, ota_headroom) and ``mdac_settle``
+       (residue_static_error) at every corner
+   * - LR-2
+     - mdac_settle tied all fourteen T lines together, so only codes 0 and
+       14 ran and a static error passed.
+     - serious
+     - Separate T lines with codes 0, 14, 7, 8, 3 and 11, each a full-scale
+       step, judged for settling and against 8x - (c - 7).
+     - ``mdac_settle`` (residue_settling, residue_static_error) at every
+       corner
+   * - LR-3
+     - The OTA output common mode sat up to 39 mV above VCM, because the SC
+       CMFB took its reference from an open-loop replica.
+     - moderate
+     - A CMFB whose reference is exact, within 10 mV of VCM at every corner.
+     - ``ota_ac`` (ota_cm_error) at every corner
+   * - LR-4
+     - cmp_edge tested only the middle flash threshold at VCM.
+     - moderate
+     - T1 and T15 are also tested, with the input common mode at each edge
+       of the OTA's band (VCM +/- 10 mV).
+     - ``cmp_edge`` (flash_decision) at every corner
+   * - LR-5
+     - The whole converter cost about 360 CPU s a conversion, ten times the
+       plan, and looser simulator settings stopped at a clock edge.
+     - serious
+     - Breakpoints every nanosecond over the 16 ns after each CLK edge,
+       relaxed tolerances elsewhere, estimated wire loads on every gate
+       output, two runs of 16 codes for the SNDR record and a wake-up run
+       whose own tail gives the settled code.
+     - cpu_s and cpu_per_us of ``adc`` and ``wakeup``, the CPU total printed
+       by CI, the settings comparison in ``doc/simulation.md``
+   * - LR-6
+     - No operating point of the whole converter in power-down at
+       slow_cold: gated rails, VCMI, summing nodes and CMFB capacitors were
+       held only by leakage.
+     - serious
+     - Every node has a defined level in power-down.
+     - ``pd`` at every corner; ``adc`` and ``wakeup`` at slow_cold
+   * - LR-7
+     - doc/failures.md section 7 described a flip switch that the netlist
+       did not have.
+     - minor
+     - The note now matches sha_core.
+     - reading of doc/failures.md

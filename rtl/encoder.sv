@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module encoder #(
-    parameter int WAKE_CYCLES = 5
+    parameter int WAKE_CYCLES = 2
 ) (
     input  logic        CLK,
     input  logic        RST_N,

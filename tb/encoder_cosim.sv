@@ -39,4 +39,18 @@ module encoder_cosim (
         end
     end
 
+    // decision record
+    // The thermometer buses as the encoder takes them, one row a CLK rising
+    // edge, before SUBADC1 and the flash fire on it.
+    integer decisions;
+
+    initial decisions = $fopen("decisions.txt", "w");
+
+    always @(posedge control[2]) begin
+        if (control[1] === 1'b1) begin
+            $fdisplay(decisions, "%0.3f %h %h %h", $realtime, t1, t2, t3);
+            $fflush(decisions);
+        end
+    end
+
 endmodule

@@ -1,9 +1,10 @@
-* mdac_settle: first-stage residue settling for full-scale steps to r = +1 and r = -1
+mdac_settle: first-stage residue settling and static error over codes 0 to 14
 * ---------------------------------------------------------------------------
-* mdac_settle.sp: MDAC1 residue settling and static gain
+* mdac_settle.sp: MDAC1 residue settling and static error
 * ---------------------------------------------------------------------------
 
 .include top/mdac.spice
+.include cells/mdac1.spice
 
 .param wamp = 246n
 .param tcyc = {wamp+254n}
@@ -38,18 +39,46 @@ RPSE  pesrc  pse  50
 RPA   pasrc  pa   50
 RPAE  aesrc  pae  50
 
-* code: 0 in cycle 0, 14 in cycle 1, 0 in cycle 2, changed while sampling
-VCOD  csrc   0 pwl(0 0 {tcyc+100n} 0 {tcyc+101n} {vddd}
-+                  {2*tcyc+100n} {vddd} {2*tcyc+101n} 0)
-RCOD  csrc   code 50
+* ---------------------------------------------------------------------------
+* Codes and inputs, one cycle each
+* ---------------------------------------------------------------------------
+* cycle  0    1    2    3      4    5       6
+* code   0    14   0    7      8    3       11
+* x      -1   +1   -1   +1/8   0    -3/8    +3/8
+* residue r = 8x - (c - 7) is -1, +1, -1, +1, -1, +1, -1: every cycle is a
+* full-scale step, and codes 7, 3 and 11 put one merged capacitor on VCM.
+* Each T line changes 100 ns into the sampling phase, as the latches would.
+VT1  tsrc1  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd})
+RT1  tsrc1  t1  50
+VT2  tsrc2  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd})
+RT2  tsrc2  t2  50
+VT3  tsrc3  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd})
+RT3  tsrc3  t3  50
+VT4  tsrc4  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT4  tsrc4  t4  50
+VT5  tsrc5  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT5  tsrc5  t5  50
+VT6  tsrc6  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT6  tsrc6  t6  50
+VT7  tsrc7  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT7  tsrc7  t7  50
+VT8  tsrc8  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT8  tsrc8  t8  50
+VT9  tsrc9  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT9  tsrc9  t9  50
+VT10 tsrc10 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT10 tsrc10 t10 50
+VT11 tsrc11 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+RT11 tsrc11 t11 50
+VT12 tsrc12 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0)
+RT12 tsrc12 t12 50
+VT13 tsrc13 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0)
+RT13 tsrc13 t13 50
+VT14 tsrc14 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0)
+RT14 tsrc14 t14 50
 
-* ---------------------------------------------------------------------------
-* Input, x = -1, +1, -1 through 200 ohm per side
-* ---------------------------------------------------------------------------
-VINP  inpsrc 0 pwl(0 {vcm-0.25} {tcyc} {vcm-0.25} {tcyc+1n} {vcm+0.25}
-+                  {2*tcyc} {vcm+0.25} {2*tcyc+1n} {vcm-0.25})
-VINN  innsrc 0 pwl(0 {vcm+0.25} {tcyc} {vcm+0.25} {tcyc+1n} {vcm-0.25}
-+                  {2*tcyc} {vcm-0.25} {2*tcyc+1n} {vcm+0.25})
+VINP  inpsrc 0 pwl(0 {vcm+(-1)/4} {1*tcyc} {vcm+(-1)/4} {1*tcyc+1n} {vcm+1/4} {2*tcyc} {vcm+1/4} {2*tcyc+1n} {vcm+(-1)/4} {3*tcyc} {vcm+(-1)/4} {3*tcyc+1n} {vcm+0.125/4} {4*tcyc} {vcm+0.125/4} {4*tcyc+1n} {vcm+0/4} {5*tcyc} {vcm+0/4} {5*tcyc+1n} {vcm+(-0.375)/4} {6*tcyc} {vcm+(-0.375)/4} {6*tcyc+1n} {vcm+0.375/4})
+VINN  innsrc 0 pwl(0 {vcm-(-1)/4} {1*tcyc} {vcm-(-1)/4} {1*tcyc+1n} {vcm-1/4} {2*tcyc} {vcm-1/4} {2*tcyc+1n} {vcm-(-1)/4} {3*tcyc} {vcm-(-1)/4} {3*tcyc+1n} {vcm-0.125/4} {4*tcyc} {vcm-0.125/4} {4*tcyc+1n} {vcm-0/4} {5*tcyc} {vcm-0/4} {5*tcyc+1n} {vcm-(-0.375)/4} {6*tcyc} {vcm-(-0.375)/4} {6*tcyc+1n} {vcm-0.375/4})
 RINP  inpsrc inp  200
 RINN  innsrc inn  200
 
@@ -57,8 +86,8 @@ RINN  innsrc inn  200
 * MDAC1 and the next stage
 * ---------------------------------------------------------------------------
 XDUT vdda vddd 0 inp inn outp outn vrefp vrefn vcm vcmi ib2
-+     code code code code code code code code code code code code code code
-+     ps pse pa pd rdy mdac
++     t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1
++     ps pse pa pd rdy mdac1
 
 * MDAC2 sampling load: eight units per side on their own switches, top
 * plates to VCMI. The bottom plates hold the last residue while MDAC1 samples.
@@ -121,58 +150,58 @@ XCLN outn 0 cparasitic c=140f
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-
-* Cycle 0 warms up at x = -1 (c = 0), cycle 1 steps to r = +1 (x = +1,
-* c = 14) and cycle 2 back to r = -1. The second run repeats them with a 2 us
-* amplification phase for the final residues.
+let codes = 0*vector(7)
+let codes[1] = 14
+let codes[3] = 7
+let codes[4] = 8
+let codes[5] = 3
+let codes[6] = 11
 
 * ---------------------------------------------------------------- normal phase
-tran 1n 1.5u
-let res    = v(outp) - v(outn)
-let t_p    = 500e-9 + 250.5e-9 + 233e-9
-let t_n    = 1000e-9 + 250.5e-9 + 233e-9
-meas tran rp_end find res at=$&t_p
-meas tran rn_end find res at=$&t_n
-set rp_end = "$&rp_end"
-set rn_end = "$&rn_end"
+tran 1n 3.5u
+let res = v(outp) - v(outn)
+let rend = vector(7)
+let k = 1
+while k lt 7
+  let t = k*500e-9 + 250.5e-9 + 233e-9
+  meas tran rk find res at=$&t
+  let rend[k] = rk
+  let k = k + 1
+end
 
 * ---------------------------------------------------------------- long phase
+* The same codes with a 2 us amplification give the final residues. The
+* normal run's vectors stay in its plot, tran1.
 alterparam wamp=2u
 reset
-tran 20n 6.762u
-let res    = v(outp) - v(outn)
-let xdif   = v(inp) - v(inn)
-let t_p    = 2254e-9 + 250.5e-9 + 1990e-9
-let t_n    = 4508e-9 + 250.5e-9 + 1990e-9
-let s_p    = 2254e-9 + 200e-9
-let s_n    = 4508e-9 + 200e-9
-meas tran rp_fin find res at=$&t_p
-meas tran rn_fin find res at=$&t_n
-meas tran vx_p find xdif at=$&s_p
-meas tran vx_n find xdif at=$&s_n
+tran 20n 15.8u
+let res  = v(outp) - v(outn)
+let xdif = v(inp) - v(inn)
+let error_pct = 0
+let static_error_lsb = 0
+let k = 1
+while k lt 7
+  let tc = 2254e-9
+  let t = k*tc + 250.5e-9 + 1990e-9
+  let ts = k*tc + 200e-9
+  meas tran rk find res at=$&t
+  meas tran xk find xdif at=$&ts
+  let code = tran1.codes[k]
+  let ideal = 0.5*(8*xk/0.5 - (code - 7))
+  let settle = abs(tran1.rend[k] - rk)/abs(rk)*100
+  let static = 64*abs(rk - ideal)/0.5
+  echo "code $&code: residue $&rk V, ideal $&ideal V, settling $&settle %, static $&static LSB"
+  if settle gt error_pct
+    let error_pct = settle
+  end
+  if static gt static_error_lsb
+    let static_error_lsb = static
+  end
+  let k = k + 1
+end
 
 * ---------------------------------------------------------------- figures
-let err_p = abs($rp_end - rp_fin) / abs(rp_fin) * 100
-let err_n = abs($rn_end - rn_fin) / abs(rn_fin) * 100
-let error_pct = err_p
-if err_n > err_p
-  let error_pct = err_n
-end
-let ideal_p = 0.5 * (8 * vx_p / 0.5 - 7)
-let ideal_n = 0.5 * (8 * vx_n / 0.5 + 7)
-let gerr_p = (rp_fin - ideal_p) / abs(ideal_p) * 100
-let gerr_n = (ideal_n - rn_fin) / abs(ideal_n) * 100
-let gain_err_pct = gerr_p
-if abs(gerr_n) > abs(gerr_p)
-  let gain_err_pct = gerr_n
-end
-let residue_p = rp_fin
-let residue_n = rn_fin
 echo "error_pct = $&error_pct"
-echo "residue_p = $&residue_p"
-echo "residue_n = $&residue_n"
-echo "gain_err_pct = $&gain_err_pct"
-echo "error_p_pct = $&err_p"
-echo "error_n_pct = $&err_n"
+echo "static_error_lsb = $&static_error_lsb"
 .endc
 .end

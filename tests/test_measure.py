@@ -9,6 +9,7 @@ from arnad.measure import (
     MeasurementError,
     coherent_spectrum,
     read_code_record,
+    settled_code,
     wakeup_time_us,
 )
 
@@ -138,3 +139,27 @@ def test_wakeup_without_valid_fails():
         wakeup_time_us(record_of([1000] * 4, [0] * 4), 0.0, 1000)
     with pytest.raises(MeasurementError):
         wakeup_time_us(record_of([1000] * 4, [1, 1, 0, 1]), 0.0, 1000)
+
+
+# ---------------------------------------------------------------------------
+# Settled code
+# ---------------------------------------------------------------------------
+def test_settled_code_from_the_tail():
+    record = record_of([0, 700, 990, 1000, 1001, 1000, 1001], [0, 1, 1, 1, 1, 1, 1])
+    assert settled_code(record, after_ns=2000.0) == 1000
+    record = record_of([0, 700, 990, 1003, 1002, 1003, 1002], [0, 1, 1, 1, 1, 1, 1])
+    assert settled_code(record, after_ns=2000.0) == 1002
+
+
+def test_settled_code_needs_agreeing_codes():
+    with pytest.raises(MeasurementError):
+        settled_code(record_of([1000, 1000, 1002, 1000], [1] * 4), after_ns=0.0)
+
+
+def test_settled_code_needs_four_late_codes():
+    record = record_of([1000] * 6, [1] * 6)
+    assert settled_code(record, after_ns=1500.0) == 1000
+    with pytest.raises(MeasurementError):
+        settled_code(record, after_ns=2000.0)
+    with pytest.raises(MeasurementError):
+        settled_code(record_of([1000] * 6, [1, 1, 1, 1, 1, 0]), after_ns=0.0)

@@ -48,8 +48,8 @@ are up.
 
 With a 4/8 um flip switch the SHA loop (feedback factor 0.88) had -36 degrees of
 phase margin at slow_cold, because the switch resistance and Cs placed a pole
-near crossover. The flip switch is 20 um NMOS with 40 um PMOS at minimum
-length, about 200 ohm at slow_cold.
+near crossover. The flip switch is now 10 um NMOS with 20 um PMOS at 0.3 um,
+about 1.6 kOhm at slow_cold, which puts the pole near 600 MHz.
 
 ## 8. No operating point for the switched-capacitor CMFB
 
