@@ -39,6 +39,14 @@ class MeasurementError(Exception):
     pass
 
 
+class OutsideSearch(MeasurementError):
+    """A threshold beyond the search, known only by the input it lies beyond."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def plan_inputs(plan=PLAN):
     """Stage input x for each (code, target residue): r = 8x - (c - 7)."""
     return np.array([(code - 7 + residue) / 8 for code, residue in plan])
@@ -279,11 +287,12 @@ def strobe_times_ns():
 
 def banks_stimulus(netlist_text):
     comparator_ports, _ = subckt(netlist_text, "comparator")
-    lines, layout = [], []
+    lines, layout, written = [], [], set()
     for bank, cell, nominal in BANKS:
         split = split_bank((ROOT / "top" / f"{cell}.spice").read_text(), cell, comparator_ports)
-        if bank == BANKS[0][0] or cell not in [b[1] for b in BANKS[:[b[0] for b in BANKS].index(bank)]]:
+        if cell not in written:
             lines.append(split.text)
+            written.add(cell)
         if len(split.comparators) != nominal.size:
             raise BenchError(f"{cell} has {len(split.comparators)} comparators, {nominal.size} expected")
 
@@ -358,7 +367,8 @@ def bracket_threshold(inputs, decisions):
     decisions = np.asarray(decisions, dtype=bool)
     if not decisions.any() or decisions.all():
         side = "above" if decisions.all() else "below"
-        raise MeasurementError(f"every input read {side} the threshold: it lies outside the search")
+        bound = inputs.min() if decisions.all() else inputs.max()
+        raise OutsideSearch(f"every input read {side} the threshold: it lies outside the search", bound)
     below = inputs[~decisions].max()
     above = inputs[decisions].min()
     if above < below - HYSTERESIS_V:
@@ -374,15 +384,21 @@ def bank_thresholds(waves, layout, vddd):
     reference = at(waves, "v(vrefp)", strobes) - at(waves, "v(vrefn)", strobes)
     reads = strobes + READ_NS * 1e-9
     thresholds = {bank: np.full(nominal.size, np.nan) for bank, _, nominal in BANKS}
+    outside = []
     for bank, bit, name, q in layout:
         inputs = at(waves, f"v(u_{name})", strobes)
         decisions = at(waves, f"v({q})", reads) > vddd / 2
         try:
             volts = bracket_threshold(inputs, decisions)
+        except OutsideSearch as error:
+            # The threshold lies at least this far out, which fails the
+            # sample whatever its exact value, so the bound stands in for it.
+            volts = error.bound
+            outside.append(f"{bank} T{bit}")
         except MeasurementError as error:
             raise MeasurementError(f"{bank} T{bit}: {error}") from error
         thresholds[bank][bit - 1] = volts / reference.mean()
-    return thresholds
+    return thresholds, outside
 
 
 # ---------------------------------------------------------------------------
@@ -409,14 +425,14 @@ def measure_sample(env, sample_seed):
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     stimulus, layout = banks_stimulus(netlist)
     cpu += run_deck(folder, "banks", 2 * sample_seed + 1, env, stimulus)
-    thresholds = bank_thresholds(read_waves(folder / "banks_waves.txt"), layout, vddd)
+    thresholds, outside = bank_thresholds(read_waves(folder / "banks_waves.txt"), layout, vddd)
 
     converter = Converter(
         Stage(thresholds["sub1"], *stages[0]),
         Stage(thresholds["sub2"], *stages[1]),
         Flash(thresholds["flash"]),
     )
-    return converter, cpu
+    return converter, outside, cpu
 
 
 def main():
@@ -426,7 +442,7 @@ def main():
         seed = int(os.environ.get("SIGNOFF_SEED", "0"))
         if seed <= 0:
             raise BenchError("SIGNOFF_SEED is unset: a mismatch sample needs its seed")
-        converter, cpu = measure_sample(env, seed)
+        converter, outside, cpu = measure_sample(env, seed)
 
         # The model reads its parameters back from the record, as any later
         # user of the sample would.
@@ -439,7 +455,10 @@ def main():
 
     cpu += time.process_time() - start
     stage1, stage2 = converter.stage1, converter.stage2
-    print(f"dnl_pass = {int(result.passes)}")
+    if outside:
+        print(f"thresholds beyond the search: {', '.join(outside)}", file=sys.stderr)
+    print(f"dnl_pass = {int(result.passes and not outside)}")
+    print(f"thresholds_outside = {len(outside)}")
     print(f"dnl_max_lsb = {result.dnl_max:.4f}")
     print(f"inl_max_lsb = {result.inl_max:.4f}")
     print(f"missing_codes = {result.missing_codes.size}")

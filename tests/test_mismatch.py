@@ -10,6 +10,7 @@ from arnad.mismatch_bench import (
     FIRST_STEP_V,
     PLAN,
     MeasurementError,
+    OutsideSearch,
     bracket_threshold,
     fit_stage,
     plan_inputs,
@@ -109,10 +110,12 @@ def test_bracket_in_either_order():
 def test_threshold_outside_the_search_fails():
     # the search reaches twice its first step either way
     beyond = 2.2 * FIRST_STEP_V
-    with pytest.raises(MeasurementError, match="outside the search"):
+    with pytest.raises(OutsideSearch, match="outside the search") as high:
         bracket_threshold(*search(0.25 + beyond, 0.25))
-    with pytest.raises(MeasurementError, match="outside the search"):
+    with pytest.raises(OutsideSearch, match="outside the search") as low:
         bracket_threshold(*search(0.25 - beyond, 0.25))
+    assert 0.25 + 1.9 * FIRST_STEP_V < high.value.bound < 0.25 + beyond
+    assert 0.25 - beyond < low.value.bound < 0.25 - 1.9 * FIRST_STEP_V
 
 
 def test_disagreeing_decisions_fail():
