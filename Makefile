@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/arnad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl test check signoff adc settings-check clean
+.PHONY: all setup rtl test check signoff adc settings-check crossings clean
 
 all: rtl
 
@@ -62,6 +62,12 @@ settings-check: setup rtl
 	ARNAD_SETTINGS=fast $(SIGNOFF) sim $(CONFIG) adc --corner typ
 	cp -r $(ADC_RUN) build/settings/fast
 	$(PYTHON) -m arnad.compare_settings build/settings/tight build/settings/fast
+
+# ---------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ---------------------------------------------------------------------------
+crossings: setup rtl
+	$(PYTHON) -m arnad.crossings
 
 clean:
 	rm -rf build

@@ -106,7 +106,8 @@ def main():
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
 
-    cpu = sum(cpu for _, cpu in results.values())
+    cpu = sum(cpu for _, cpu, _ in results.values())
+    retries = sum(count for _, _, count in results.values())
     converter_us = SEGMENTS * stop * 1e6
     folder = results["adc0"][0].parent
     np.savetxt(folder / "window_codes.txt", codes, fmt="%d")
@@ -114,6 +115,7 @@ def main():
     print(f"sfdr_db = {spectrum.sfdr_db:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"retries = {retries}")
     print(f"cpu_per_us = {cpu / converter_us:.1f}")
     return 0
 

@@ -32,17 +32,22 @@ CLK_FALL_NS = 0.75 * PERIOD_NS
 # ---------------------------------------------------------------------------
 # Every CLK edge sets off the phase buffers, the comparators' regeneration,
 # the delayed fall of Px (3.3 to 5.8 ns over corners), the non-overlap (1.2 to
-# 2.9 ns) and the other phase's OTA step. A breakpoint every nanosecond over
-# the first 16 ns after each edge, twice the slowest of those delays, holds the
-# step short wherever a node can snap. Outside the windows the relaxed
-# tolerances take long steps through the amplification tails.
+# 2.9 ns) and the other phase's OTA step. A breakpoint every half nanosecond
+# over the first 16 ns after each edge, twice the slowest of those delays,
+# holds the step short wherever a node can snap. Outside the windows the
+# relaxed tolerances take long steps through the amplification tails.
 SWITCHING_WINDOW_NS = 16.0
-BREAKPOINT_STEP_NS = 1.0
+BREAKPOINT_STEP_NS = 0.5
 
+# XSPICE holds trtol at 1 in a deck with the encoder's bridges; xtrtol sets it
+# again. A run that stops on 'timestep too small' is run once more at the
+# steady settings, whose trtol of 1 stopped at other edges in the trials.
 SETTINGS = {
     "tight": {"options": "", "xtrtol": None, "breakpoints": False},
-    "fast": {"options": ".options reltol=1e-3", "xtrtol": 7, "breakpoints": True},
+    "fast": {"options": ".options reltol=1e-3", "xtrtol": 3, "breakpoints": True},
+    "steady": {"options": ".options reltol=1e-3", "xtrtol": None, "breakpoints": True},
 }
+FALLBACK = {"fast": "steady"}
 
 
 def settings_name():
@@ -124,15 +129,33 @@ def prepare(name, title, params, stop, control="", settings="fast"):
     return folder
 
 
+def run_with_fallback(name, run, settings):
+    """One deck, run again at the fallback settings if it stops on a step.
+
+    Returns (folder, CPU seconds of every attempt, retries).
+    """
+    cpu = 0.0
+    retries = 0
+    while True:
+        folder = prepare(name, *run, settings=settings)
+        try:
+            return folder, cpu + run_ngspice(folder, f"{name}.sp"), retries
+        except BenchError as error:
+            cpu += error.cpu
+            if "timestep too small" not in str(error).lower() or settings not in FALLBACK:
+                raise
+            settings = FALLBACK[settings]
+            retries += 1
+
+
 def run_converters(runs, settings=None):
     """Runs several decks side by side, one ngspice thread each.
 
     runs maps a name to (title, params, stop[, control]); returns
-    name -> (folder, CPU seconds).
+    name -> (folder, CPU seconds, retries).
     """
     chosen = settings or settings_name()
-    folders = {name: prepare(name, *run, settings=chosen) for name, run in runs.items()}
-    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-        futures = {name: pool.submit(run_ngspice, folder, f"{name}.sp")
-                   for name, folder in folders.items()}
-        return {name: (folders[name], future.result()) for name, future in futures.items()}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(run_with_fallback, name, run, chosen)
+                   for name, run in runs.items()}
+        return {name: future.result() for name, future in futures.items()}

@@ -31,8 +31,13 @@ CHANGE_NS = 100.0
 SAMPLE_NS = 200.0
 # end of the 233 ns amplification window, as in mdac_settle
 RESIDUE_NS = 250.5 + 233.0
-MAX_STEP_NS = 25.0
-OPTIONS = []
+MAX_STEP_NS = 100.0
+# With their reference nets wire-loaded the MDACs run at the relaxed
+# tolerance. The banks stay at the header's: at 1e-3 their kickback stopped
+# the run at vrefp.
+MDAC_OPTIONS = ["option reltol=1e-3"]
+BANK_OPTIONS = []
+BANK_MAX_STEP_NS = 25.0
 
 
 class MeasurementError(Exception):
@@ -138,7 +143,7 @@ def mdac_stimulus(plans):
     stop_ns = cycles * CYCLE_NS
     lines += [
         ".control",
-        *OPTIONS,
+        *MDAC_OPTIONS,
         "save v(in1p) v(in1n) v(out1p) v(out1n) v(in2p) v(in2n) v(out2p) v(out2n) v(vrefp) v(vrefn)",
         f"tran 10n {stop_ns:.1f}n 0 {MAX_STEP_NS:.1f}n uic",
         "set wr_singlescale",
@@ -191,7 +196,7 @@ def mdac_measurements(waves):
 # ---------------------------------------------------------------------------
 # Comparator banks with split inputs
 # ---------------------------------------------------------------------------
-STROBE_NS = 500.0
+STROBE_NS = 100.0
 STROBES = 10
 FIRST_STEP_V = 0.064
 READ_NS = 9.0
@@ -346,9 +351,9 @@ def banks_stimulus(netlist_text):
         vectors += [f"v(u_{name})", f"v({q})"]
     lines += [
         ".control",
-        *OPTIONS,
+        *BANK_OPTIONS,
         "save " + " ".join(vectors),
-        f"tran 1n {stop_ns:.1f}n 0 {MAX_STEP_NS:.1f}n",
+        f"tran 1n {stop_ns:.1f}n 0 {BANK_MAX_STEP_NS:.1f}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata banks_waves.txt " + " ".join(vectors),

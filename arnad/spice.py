@@ -11,7 +11,9 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 class BenchError(Exception):
-    pass
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def corner_environment():
@@ -46,11 +48,11 @@ def run_ngspice(folder, deck_name, log_name="ngspice.log"):
     cpu = usage.ru_utime + usage.ru_stime
 
     text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited {process.returncode}; see {log_path}")
-    for marker in ("Error:", "error on line", "simulation(s) aborted", "Timestep too small"):
+    for marker in ("Timestep too small", "Error:", "error on line", "simulation(s) aborted"):
         if marker.lower() in text.lower():
-            raise BenchError(f"ngspice reported '{marker}'; see {log_path}")
+            raise BenchError(f"ngspice reported '{marker}'; see {log_path}", cpu)
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode}; see {log_path}", cpu)
     return cpu
 
 

@@ -55,13 +55,15 @@ def main():
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
 
-    cpu = sum(cpu for _, cpu in results.values())
+    cpu = sum(cpu for _, cpu, _ in results.values())
+    retries = sum(count for _, _, count in results.values())
     converter_us = sum(run[2] for run in table.values()) * 1e6
     print(f"settled_code = {reference}")
     for name, value in times.items():
         print(f"wakeup_{name}_us = {value:.3f}")
     print(f"wakeup_us = {max(times.values()):.3f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"retries = {retries}")
     print(f"cpu_per_us = {cpu / converter_us:.1f}")
     return 0
 

@@ -20,10 +20,15 @@ RRP   vrpsrc vrefp  50
 VRNS  vrnsrc 0      {vrefn}
 RRN   vrnsrc vrefn  50
 
+* reference nets across the macro
+XWRP  vrefp  0      cparasitic c=300f
+XWRN  vrefn  0      cparasitic c=300f
+
 * ---------------------------------------------------------------------------
-* Strobe at the clock rate, 4 ns wide like CMPA, 1 ns edges through 50 ohm
+* Strobe at five times the clock rate, 4 ns wide like CMPA, 1 ns edges
+* through 50 ohm
 * ---------------------------------------------------------------------------
-.param strobe_period = 500n
+.param strobe_period = 100n
 VSTB  stbsrc 0 pulse(0 {vddd} {strobe_period} 1n 1n 4n {strobe_period})
 RSTB  stbsrc strobe 50
 
