@@ -18,6 +18,8 @@ DEFAULTS = {
     "amplitude": 0.0,
     "phase": 17,
     "xdc": 0.0,
+    "xstep": 0.0,
+    "step_ns": 1e6,
     "pd_on": 0,
     "pd_fall_ns": 0.0,
     "rst_ns": RESET_NS,

@@ -19,6 +19,9 @@ CROSSINGS = {
     "ss_passives_fast": "ss, 1.08 V, -20 C, rppd and cap_cmim at bcs",
     "ff_passives_slow": "ff, 1.32 V, 85 C, rppd and cap_cmim at wcs",
 }
+# runs at one named corner: the SHA's distortion (design-review DR-7) and
+# the over-range inputs (DR-9), both at slow_cold
+SINGLE = {"sha_hd3": ("slow_cold",), "overrange": ("slow_cold",)}
 OUTPUT = ROOT / "doc" / "crossings.md"
 
 
@@ -27,7 +30,7 @@ def run_bench(bench):
     rows = []
     folder = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec"
     keep = ROOT / "build" / "crossings" / bench
-    for corner in CROSSINGS:
+    for corner in SINGLE.get(bench, CROSSINGS):
         result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
                                 cwd=ROOT, capture_output=True, text=True)
         values = folder / "values.csv"
@@ -54,8 +57,9 @@ def main():
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-        results = list(pool.map(run_bench, BENCHES))
+    benches = BENCHES + tuple(SINGLE)
+    with ThreadPoolExecutor(max_workers=len(benches)) as pool:
+        results = list(pool.map(run_bench, benches))
 
     lines = [
         "# Crossings",

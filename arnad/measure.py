@@ -102,6 +102,19 @@ def coherent_spectrum(codes, cycles):
     )
 
 
+def harmonic_dbc(spectrum, count, order):
+    """Power of a harmonic relative to the signal, from its aliased bin."""
+    if order < 2:
+        raise MeasurementError(f"harmonic order {order} is not a harmonic")
+    bin_index = (order * spectrum.signal_bin) % count
+    bin_index = min(bin_index, count - bin_index)
+    if bin_index in (0, spectrum.signal_bin):
+        raise MeasurementError(f"harmonic {order} falls on DC or on the signal in {count} samples")
+    signal = spectrum.power[spectrum.signal_bin]
+    harmonic = max(spectrum.power[bin_index], signal * 1e-30)
+    return 10.0 * math.log10(harmonic / signal)
+
+
 # ---------------------------------------------------------------------------
 # Wake-up
 # ---------------------------------------------------------------------------

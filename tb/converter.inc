@@ -2,8 +2,8 @@
 * converter.inc: whole-converter bench around adc_core and the encoder
 * ===========================================================================
 * The including deck sets .param period, fin, amplitude (differential peak),
-* phase, xdc, pd_on, pd_fall_ns and rst_ns, and the d_cosim model
-* encoder_model.
+* phase, xdc, xstep, step_ns, pd_on, pd_fall_ns and rst_ns, and the d_cosim
+* model encoder_model.
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -29,8 +29,11 @@ VRST    rst_src   0  pwl(0 0 {rst_ns*1n} 0 {rst_ns*1n+1n} {vddd})
 * ---------------------------------------------------------------------------
 * Input through 200 ohm per side
 * ---------------------------------------------------------------------------
-VINP    inp_src   0  sin({vcm+xdc/2} {amplitude/2} {fin} 0 0 {phase})
-VINN    inn_src   0  sin({vcm-xdc/2} {-amplitude/2} {fin} 0 0 {phase})
+VINP    inp_src   inp_step  sin({vcm+xdc/2} {amplitude/2} {fin} 0 0 {phase})
+VINN    inn_src   inn_step  sin({vcm-xdc/2} {-amplitude/2} {fin} 0 0 {phase})
+* a differential step of xstep volts at step_ns, for the over-range bench
+VINPS   inp_step  0  pwl(0 0 {step_ns*1n} 0 {step_ns*1n+1n} {xstep/2})
+VINNS   inn_step  0  pwl(0 0 {step_ns*1n} 0 {step_ns*1n+1n} {-xstep/2})
 RINP    inp_src   inp    200
 RINN    inn_src   inn    200
 

@@ -8,6 +8,7 @@ from arnad.measure import (
     CodeRecord,
     MeasurementError,
     coherent_spectrum,
+    harmonic_dbc,
     read_code_record,
     settled_code,
     wakeup_time_us,
@@ -163,3 +164,21 @@ def test_settled_code_needs_four_late_codes():
         settled_code(record, after_ns=2000.0)
     with pytest.raises(MeasurementError):
         settled_code(record_of([1000] * 6, [1, 1, 1, 1, 1, 0]), after_ns=0.0)
+
+
+# ---------------------------------------------------------------------------
+# Harmonics
+# ---------------------------------------------------------------------------
+def test_aliased_third_harmonic_at_known_level():
+    # 3 x 15 = 45 cycles alias to bin 13 in 32 samples
+    third = 512 + sine(400.0) + sine(0.4, cycles=3 * CYCLES, phase=1.1)
+    second = 512 + sine(400.0) + sine(0.4, cycles=2 * CYCLES, phase=1.1)
+    assert harmonic_dbc(coherent_spectrum(third, CYCLES), COUNT, 3) == pytest.approx(-60.0, abs=0.01)
+    assert harmonic_dbc(coherent_spectrum(second, CYCLES), COUNT, 3) < -200.0
+    assert harmonic_dbc(coherent_spectrum(second, CYCLES), COUNT, 2) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_harmonic_on_the_signal_bin_fails():
+    spectrum = coherent_spectrum(512 + sine(400.0), CYCLES)
+    with pytest.raises(MeasurementError):
+        harmonic_dbc(spectrum, COUNT, 1)
