@@ -36,11 +36,17 @@ XO3   IB3   VBP   VDDA VDDA sg13_lv_pmos w=8u  l=1u
 * ---------------------------------------------------------------- VCMI replica
 * one OTA input device at its own current density under a drop that tracks
 * the tail's saturation voltage (constant-gm current through rppd)
-XRT   VDDA  TR    VSS  rppd w=1u l=115u
+* The header cuts the branch so that VCMI can rest at VSS in power-down. Its
+* 4 to 6 mV at 11 uA is taken off XRT (1.7 squares), which keeps VCMI within
+* 1 mV of the unheaded replica at every corner.
+XHR   TH    PD    VDDA VDDA sg13_lv_pmos w=4u  l=0.13u
+XRT   TH    TR    VSS  rppd w=1u l=113.3u
 XMR1  VCMI  VCMI  TR   TR   sg13_lv_pmos w=6u  l=0.25u
 XMRN  VCMI  VBN   SV   VSS  sg13_lv_nmos w=4u  l=1u
 XCV   SV    PDB   VSS  VSS  sg13_lv_nmos w=2u  l=0.13u
 XCVD  VCMI  VSS   cap_cmim w=36u l=36u
+* VCMI and every top plate at VSS in power-down
+XPD3  VCMI  PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------- ready flag
 * a copy of the core current into 120 kOhm and 3 pF crosses the inverter
@@ -54,5 +60,12 @@ XR2A  RDY2  PD    VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XR2B  RDY   RDN   RDY2 VDDA sg13_lv_pmos w=0.6u l=0.13u
 XR2C  RDY   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XR2D  RDY   RDN   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ---------------------------------------------------------------- wire loads
+* RDY runs to the clock generator and the three OTAs
+XWRY  RDY   VSS   cparasitic c=20f
+XWPB  PDB   VSS   cparasitic c=2f
+XWSU  SU    VSS   cparasitic c=1f
+XWRN  RDN   VSS   cparasitic c=1f
 
 .ends bias

@@ -198,4 +198,47 @@ XO6E   o6p    PD       VDDD VDDD sg13_lv_pmos w=6u   l=0.13u
 XO6F   CMPB   dcb      o6p  VDDD sg13_lv_pmos w=6u   l=0.13u
 XO6G   CMPB   PD       VSS  VSS  sg13_lv_nmos w=3u   l=0.13u
 XO6H   CMPB   dcb      VSS  VSS  sg13_lv_nmos w=3u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+* The outputs carry no load here: each phase line is loaded in the blocks
+* that it crosses.
+
+* clock and power-down lines across the generator
+XWCN   clk_n      VSS cparasitic c=3f
+XWCP   clk_p      VSS cparasitic c=3f
+XWPD   pd_n       VSS cparasitic c=3f
+
+* start logic and requests
+XWE1N  enable1_n  VSS cparasitic c=1f
+XWE1   enable1    VSS cparasitic c=2f
+XWE2N  enable2_n  VSS cparasitic c=1f
+XWE2   enable2    VSS cparasitic c=2f
+XWR1   request1_n VSS cparasitic c=2f
+XWR2   request2_n VSS cparasitic c=2f
+
+* delay-line inverters, ahead of and after each RC section
+XWLA   la1_a      VSS cparasitic c=1f
+XWLB   la2_a      VSS cparasitic c=1f
+XWL1   late1_n    VSS cparasitic c=1f
+XWL2   late2_n    VSS cparasitic c=1f
+XWN1   p1_n       VSS cparasitic c=2f
+XWN2   p2_n       VSS cparasitic c=2f
+XWH1   hold1      VSS cparasitic c=1f
+XWH2   hold2      VSS cparasitic c=1f
+
+* phase and strobe gates
+XWP1   phase1     VSS cparasitic c=2f
+XWP2   phase2     VSS cparasitic c=2f
+XWSA   strobe_a   VSS cparasitic c=1f
+XWSB   strobe_b   VSS cparasitic c=1f
+
+* output predrivers, local
+XWD1   d1         VSS cparasitic c=1f
+XWD2   d2         VSS cparasitic c=1f
+XWD1E  d1e        VSS cparasitic c=1f
+XWD2E  d2e        VSS cparasitic c=1f
+XWDA   dca        VSS cparasitic c=1f
+XWDB   dcb        VSS cparasitic c=1f
 .ends clockgen

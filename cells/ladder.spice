@@ -51,4 +51,6 @@ XR1   TAP1   bottom VSS rppd w=2u l=1.65u
 XSW    bottom  enable VREFN VSS  sg13_lv_nmos w=40u  l=0.13u
 XEN1   enable  PD     VDDD  VDDD sg13_lv_pmos w=0.5u l=0.13u
 XEN2   enable  PD     VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+* wire load, local
+XWEN   enable  VSS  cparasitic c=2f
 .ends ladder

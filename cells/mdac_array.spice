@@ -26,7 +26,7 @@ XMN2 MID1 B MID2 VSS sg13_lv_nmos w={wn} l=0.13u
 XMN3 MID2 C VSS  VSS sg13_lv_nmos w={wn} l=0.13u
 .ends mdac_nand3
 
-* NMOS gate driver, low while PD is high
+* NOR2 driver, low while PD is high
 .subckt mdac_nor2 PD A Y VDD VSS wn=0.3u wp=1u
 XMP1 MID PD VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMP2 Y   A  MID VDD sg13_lv_pmos w={wp} l=0.13u
@@ -34,7 +34,7 @@ XMN1 Y   PD VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMN2 Y   A  VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends mdac_nor2
 
-* PMOS gate driver, high while PDB is low
+* NAND2 driver, high while PDB is low
 .subckt mdac_pnand2 PDB A Y VDD VSS wn=0.6u wp=0.6u
 XMP1 Y   PDB VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMP2 Y   A   VDD VDD sg13_lv_pmos w={wp} l=0.13u
@@ -59,6 +59,8 @@ XMP A GP B VDD sg13_lv_pmos w={wp} l={l}
 * power-down
 XPDB  PD   PDB VDDD VSS  mdac_inv
 XHEAD VDDG PD  VDDD VDDD sg13_lv_pmos w=1u l=0.13u
+* rail clamp: the gated rail rests at VSS, not at a leakage level
+XCLMP VDDG PD  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * phase buffers on the gated rail
 XISA PS  PSB  VDDG VSS mdac_inv
@@ -135,64 +137,68 @@ XYH7 HX7           HY7 VDDG VSS mdac_inv
 XYM7 MX7           MY7 VDDG VSS mdac_inv
 XYL7 LX7           LY7 VDDG VSS mdac_inv
 
-* reference switch drivers on the ungated rail
+* Reference switch drivers on the ungated rail. In power-down the VREFP and
+* VREFN switches open and the VCM switches close, so the bottom plates sit at
+* VCM and every open reference switch sees a negative gate-source voltage.
 XNH1 PD  HX1 HN1 VDDD VSS mdac_nor2
 XPH1 PDB HY1 HP1 VDDD VSS mdac_pnand2
-XNM1 PD  MX1 MN1 VDDD VSS mdac_nor2
-XPM1 PDB MY1 MP1 VDDD VSS mdac_pnand2
+XNM1 PDB MX1 MN1 VDDD VSS mdac_pnand2
+XPM1 PD  MY1 MP1 VDDD VSS mdac_nor2
 XNL1 PD  LX1 LN1 VDDD VSS mdac_nor2
 XPL1 PDB LY1 LP1 VDDD VSS mdac_pnand2
 
 XNH2 PD  HX2 HN2 VDDD VSS mdac_nor2
 XPH2 PDB HY2 HP2 VDDD VSS mdac_pnand2
-XNM2 PD  MX2 MN2 VDDD VSS mdac_nor2
-XPM2 PDB MY2 MP2 VDDD VSS mdac_pnand2
+XNM2 PDB MX2 MN2 VDDD VSS mdac_pnand2
+XPM2 PD  MY2 MP2 VDDD VSS mdac_nor2
 XNL2 PD  LX2 LN2 VDDD VSS mdac_nor2
 XPL2 PDB LY2 LP2 VDDD VSS mdac_pnand2
 
 XNH3 PD  HX3 HN3 VDDD VSS mdac_nor2
 XPH3 PDB HY3 HP3 VDDD VSS mdac_pnand2
-XNM3 PD  MX3 MN3 VDDD VSS mdac_nor2
-XPM3 PDB MY3 MP3 VDDD VSS mdac_pnand2
+XNM3 PDB MX3 MN3 VDDD VSS mdac_pnand2
+XPM3 PD  MY3 MP3 VDDD VSS mdac_nor2
 XNL3 PD  LX3 LN3 VDDD VSS mdac_nor2
 XPL3 PDB LY3 LP3 VDDD VSS mdac_pnand2
 
 XNH4 PD  HX4 HN4 VDDD VSS mdac_nor2
 XPH4 PDB HY4 HP4 VDDD VSS mdac_pnand2
-XNM4 PD  MX4 MN4 VDDD VSS mdac_nor2
-XPM4 PDB MY4 MP4 VDDD VSS mdac_pnand2
+XNM4 PDB MX4 MN4 VDDD VSS mdac_pnand2
+XPM4 PD  MY4 MP4 VDDD VSS mdac_nor2
 XNL4 PD  LX4 LN4 VDDD VSS mdac_nor2
 XPL4 PDB LY4 LP4 VDDD VSS mdac_pnand2
 
 XNH5 PD  HX5 HN5 VDDD VSS mdac_nor2
 XPH5 PDB HY5 HP5 VDDD VSS mdac_pnand2
-XNM5 PD  MX5 MN5 VDDD VSS mdac_nor2
-XPM5 PDB MY5 MP5 VDDD VSS mdac_pnand2
+XNM5 PDB MX5 MN5 VDDD VSS mdac_pnand2
+XPM5 PD  MY5 MP5 VDDD VSS mdac_nor2
 XNL5 PD  LX5 LN5 VDDD VSS mdac_nor2
 XPL5 PDB LY5 LP5 VDDD VSS mdac_pnand2
 
 XNH6 PD  HX6 HN6 VDDD VSS mdac_nor2
 XPH6 PDB HY6 HP6 VDDD VSS mdac_pnand2
-XNM6 PD  MX6 MN6 VDDD VSS mdac_nor2
-XPM6 PDB MY6 MP6 VDDD VSS mdac_pnand2
+XNM6 PDB MX6 MN6 VDDD VSS mdac_pnand2
+XPM6 PD  MY6 MP6 VDDD VSS mdac_nor2
 XNL6 PD  LX6 LN6 VDDD VSS mdac_nor2
 XPL6 PDB LY6 LP6 VDDD VSS mdac_pnand2
 
 XNH7 PD  HX7 HN7 VDDD VSS mdac_nor2
 XPH7 PDB HY7 HP7 VDDD VSS mdac_pnand2
-XNM7 PD  MX7 MN7 VDDD VSS mdac_nor2
-XPM7 PDB MY7 MP7 VDDD VSS mdac_pnand2
+XNM7 PDB MX7 MN7 VDDD VSS mdac_pnand2
+XPM7 PD  MY7 MP7 VDDD VSS mdac_nor2
 XNL7 PD  LX7 LN7 VDDD VSS mdac_nor2
 XPL7 PDB LY7 LP7 VDDD VSS mdac_pnand2
 
-* phase switch drivers on the ungated rail
+* Phase switch drivers on the ungated rail. The top-plate and feedback
+* switches close in power-down, so the summing nodes sit at VCMI (held at VSS
+* by the bias) and the feedback capacitor at the OTA output.
 XNS PD  PSB  SMPN VDDD VSS mdac_nor2   wn=1u wp=4u
 XPS PDB PSD  SMPP VDDD VSS mdac_pnand2 wn=4u wp=3u
 XNX PD  PSB  SHTN VDDD VSS mdac_nor2   wn=0.6u wp=2u
 XPX PDB PSD  SHTP VDDD VSS mdac_pnand2 wn=2u wp=1.2u
-XNE PD  PSEB TOPN VDDD VSS mdac_nor2
-XNA PD  PAB  FBN  VDDD VSS mdac_nor2
-XPA PDB PAD  FBP  VDDD VSS mdac_pnand2
+XNE PDB PSEB TOPN VDDD VSS mdac_pnand2
+XNA PDB PAB  FBN  VDDD VSS mdac_pnand2
+XPA PD  PAD  FBP  VDDD VSS mdac_nor2
 
 * input switches, 5 kOhm at slow_cold, 0.8 ns with one unit
 XSP1 VINP BP1 SMPN SMPP VDDD VSS mdac_tg wn=3u wp=6u
@@ -296,9 +302,157 @@ XCN6 SUMN BN6 cap_cmim w=10u l=10u
 XCN7 SUMN BN7 cap_cmim w=10u l=10u
 XCN8 SUMN BN8 cap_cmim w=10u l=10u
 
-* wire loads
-XWSP SUMP VSS cparasitic c=20f
-XWSN SUMN VSS cparasitic c=20f
-XWOP OUTP VSS cparasitic c=20f
-XWON OUTN VSS cparasitic c=20f
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+* signal nodes between the two capacitor arrays
+XWSP   SUMP  VSS cparasitic c=20f
+XWSN   SUMN  VSS cparasitic c=20f
+XWOP   OUTP  VSS cparasitic c=20f
+XWON   OUTN  VSS cparasitic c=20f
+
+* phase lines crossing the block, about 200 um each
+XWPS   PS    VSS cparasitic c=20f
+XWPE   PSE   VSS cparasitic c=20f
+XWPA   PA    VSS cparasitic c=20f
+
+* lines along the whole array: power-down to every driver, the decode enable
+* and the input switches of all sixteen capacitors
+XWPD   PDB   VSS cparasitic c=10f
+XWAD   PAD   VSS cparasitic c=10f
+XWSN1  SMPN  VSS cparasitic c=10f
+XWSP1  SMPP  VSS cparasitic c=10f
+
+* buffer outputs beside their drivers
+XWSB   PSB   VSS cparasitic c=2f
+XWSD   PSD   VSS cparasitic c=2f
+XWEB   PSEB  VSS cparasitic c=2f
+XWAB   PAB   VSS cparasitic c=2f
+
+* switch-driver lines to both halves
+XWEN   TOPN  VSS cparasitic c=5f
+XWFN   FBN   VSS cparasitic c=5f
+XWFP   FBP   VSS cparasitic c=5f
+
+* short switch, local
+XWHN   SHTN  VSS cparasitic c=2f
+XWHP   SHTP  VSS cparasitic c=2f
+
+* code lines from the sub-ADC bank
+XWT14  T14   VSS cparasitic c=5f
+XWT13  T13   VSS cparasitic c=5f
+XWT12  T12   VSS cparasitic c=5f
+XWT11  T11   VSS cparasitic c=5f
+XWT10  T10   VSS cparasitic c=5f
+XWT9   T9    VSS cparasitic c=5f
+XWT8   T8    VSS cparasitic c=5f
+XWT7   T7    VSS cparasitic c=5f
+XWT6   T6    VSS cparasitic c=5f
+XWT5   T5    VSS cparasitic c=5f
+XWT4   T4    VSS cparasitic c=5f
+XWT3   T3    VSS cparasitic c=5f
+XWT2   T2    VSS cparasitic c=5f
+XWT1   T1    VSS cparasitic c=5f
+
+* code inverters and decode gates, local
+XWB14  T14B  VSS cparasitic c=1f
+XWB13  T13B  VSS cparasitic c=1f
+XWB12  T12B  VSS cparasitic c=1f
+XWB11  T11B  VSS cparasitic c=1f
+XWB10  T10B  VSS cparasitic c=1f
+XWB9   T9B   VSS cparasitic c=1f
+XWB8   T8B   VSS cparasitic c=1f
+XWB7   T7B   VSS cparasitic c=1f
+XWB6   T6B   VSS cparasitic c=1f
+XWB5   T5B   VSS cparasitic c=1f
+XWB4   T4B   VSS cparasitic c=1f
+XWB3   T3B   VSS cparasitic c=1f
+XWB2   T2B   VSS cparasitic c=1f
+XWB1   T1B   VSS cparasitic c=1f
+XWHX1  HX1   VSS cparasitic c=1f
+XWMX1  MX1   VSS cparasitic c=1f
+XWLX1  LX1   VSS cparasitic c=1f
+XWHY1  HY1   VSS cparasitic c=1f
+XWMY1  MY1   VSS cparasitic c=1f
+XWLY1  LY1   VSS cparasitic c=1f
+XWHX2  HX2   VSS cparasitic c=1f
+XWMX2  MX2   VSS cparasitic c=1f
+XWLX2  LX2   VSS cparasitic c=1f
+XWHY2  HY2   VSS cparasitic c=1f
+XWMY2  MY2   VSS cparasitic c=1f
+XWLY2  LY2   VSS cparasitic c=1f
+XWHX3  HX3   VSS cparasitic c=1f
+XWMX3  MX3   VSS cparasitic c=1f
+XWLX3  LX3   VSS cparasitic c=1f
+XWHY3  HY3   VSS cparasitic c=1f
+XWMY3  MY3   VSS cparasitic c=1f
+XWLY3  LY3   VSS cparasitic c=1f
+XWHX4  HX4   VSS cparasitic c=1f
+XWMX4  MX4   VSS cparasitic c=1f
+XWLX4  LX4   VSS cparasitic c=1f
+XWHY4  HY4   VSS cparasitic c=1f
+XWMY4  MY4   VSS cparasitic c=1f
+XWLY4  LY4   VSS cparasitic c=1f
+XWHX5  HX5   VSS cparasitic c=1f
+XWMX5  MX5   VSS cparasitic c=1f
+XWLX5  LX5   VSS cparasitic c=1f
+XWHY5  HY5   VSS cparasitic c=1f
+XWMY5  MY5   VSS cparasitic c=1f
+XWLY5  LY5   VSS cparasitic c=1f
+XWHX6  HX6   VSS cparasitic c=1f
+XWMX6  MX6   VSS cparasitic c=1f
+XWLX6  LX6   VSS cparasitic c=1f
+XWHY6  HY6   VSS cparasitic c=1f
+XWMY6  MY6   VSS cparasitic c=1f
+XWLY6  LY6   VSS cparasitic c=1f
+XWHX7  HX7   VSS cparasitic c=1f
+XWMX7  MX7   VSS cparasitic c=1f
+XWLX7  LX7   VSS cparasitic c=1f
+XWHY7  HY7   VSS cparasitic c=1f
+XWMY7  MY7   VSS cparasitic c=1f
+XWLY7  LY7   VSS cparasitic c=1f
+
+* reference switch lines, each to one capacitor on either side
+XWHN1  HN1   VSS cparasitic c=5f
+XWHP1  HP1   VSS cparasitic c=5f
+XWMN1  MN1   VSS cparasitic c=5f
+XWMP1  MP1   VSS cparasitic c=5f
+XWLN1  LN1   VSS cparasitic c=5f
+XWLP1  LP1   VSS cparasitic c=5f
+XWHN2  HN2   VSS cparasitic c=5f
+XWHP2  HP2   VSS cparasitic c=5f
+XWMN2  MN2   VSS cparasitic c=5f
+XWMP2  MP2   VSS cparasitic c=5f
+XWLN2  LN2   VSS cparasitic c=5f
+XWLP2  LP2   VSS cparasitic c=5f
+XWHN3  HN3   VSS cparasitic c=5f
+XWHP3  HP3   VSS cparasitic c=5f
+XWMN3  MN3   VSS cparasitic c=5f
+XWMP3  MP3   VSS cparasitic c=5f
+XWLN3  LN3   VSS cparasitic c=5f
+XWLP3  LP3   VSS cparasitic c=5f
+XWHN4  HN4   VSS cparasitic c=5f
+XWHP4  HP4   VSS cparasitic c=5f
+XWMN4  MN4   VSS cparasitic c=5f
+XWMP4  MP4   VSS cparasitic c=5f
+XWLN4  LN4   VSS cparasitic c=5f
+XWLP4  LP4   VSS cparasitic c=5f
+XWHN5  HN5   VSS cparasitic c=5f
+XWHP5  HP5   VSS cparasitic c=5f
+XWMN5  MN5   VSS cparasitic c=5f
+XWMP5  MP5   VSS cparasitic c=5f
+XWLN5  LN5   VSS cparasitic c=5f
+XWLP5  LP5   VSS cparasitic c=5f
+XWHN6  HN6   VSS cparasitic c=5f
+XWHP6  HP6   VSS cparasitic c=5f
+XWMN6  MN6   VSS cparasitic c=5f
+XWMP6  MP6   VSS cparasitic c=5f
+XWLN6  LN6   VSS cparasitic c=5f
+XWLP6  LP6   VSS cparasitic c=5f
+XWHN7  HN7   VSS cparasitic c=5f
+XWHP7  HP7   VSS cparasitic c=5f
+XWMN7  MN7   VSS cparasitic c=5f
+XWMP7  MP7   VSS cparasitic c=5f
+XWLN7  LN7   VSS cparasitic c=5f
+XWLP7  LP7   VSS cparasitic c=5f
 .ends mdac_array

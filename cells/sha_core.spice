@@ -10,7 +10,7 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends sha_inv
 
-* NMOS gate driver, low while PD is high
+* NOR2 driver, low while PD is high
 .subckt sha_nor2 PD A Y VDD VSS wn=0.3u wp=1u
 XMP1 MID PD VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMP2 Y   A  MID VDD sg13_lv_pmos w={wp} l=0.13u
@@ -18,7 +18,7 @@ XMN1 Y   PD VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMN2 Y   A  VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends sha_nor2
 
-* PMOS gate driver, high while PDB is low
+* NAND2 driver, high while PDB is low
 .subckt sha_nand2 PDB A Y VDD VSS wn=0.6u wp=0.6u
 XMP1 Y   PDB VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XMP2 Y   A   VDD VDD sg13_lv_pmos w={wp} l=0.13u
@@ -59,6 +59,10 @@ XCB1 BOOTP BOOTN cap_cmim w=10u l=10u
 XCB2 BOOTP BOOTN cap_cmim w=10u l=10u
 XCB3 BOOTP BOOTN cap_cmim w=10u l=10u
 XCB4 BOOTP BOOTN cap_cmim w=10u l=10u
+
+* wire loads, local
+XWG  GATE  VSS cparasitic c=1f
+XWS  SEL   VSS cparasitic c=1f
 .ends sha_boot
 
 * ---------------------------------------------------------------------------
@@ -69,6 +73,8 @@ XCB4 BOOTP BOOTN cap_cmim w=10u l=10u
 * power-down
 XPDB  PD   PDB VDDD VSS  sha_inv
 XHEAD VDDG PD  VDDD VDDD sg13_lv_pmos w=1u l=0.13u
+* rail clamp: the gated rail rests at VSS, not at a leakage level
+XCLMP VDDG PD  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * phase buffers on the gated rail
 XI1A  P1  P1B  VDDG VSS sha_inv
@@ -77,14 +83,17 @@ XI1EA P1E P1EB VDDG VSS sha_inv
 XI2A  P2  P2B  VDDG VSS sha_inv
 XI2B  P2B P2D  VDDG VSS sha_inv
 
-* switch drivers on the ungated rail
+* Switch drivers on the ungated rail. The input and short switches open in
+* power-down. The top-plate and flip switches close instead, so the summing
+* nodes sit at VCMI (held at VSS by the bias) and the bottom plates at the
+* OTA outputs, and no capacitor plate floats.
 XDTN PD  P1B  TRKN  VDDD VSS sha_nor2  wn=0.6u wp=2u
 XDTP PDB P1D  TRKP  VDDD VSS sha_nand2 wn=1.2u wp=1.2u
 XDSN PD  P1B  SHTN  VDDD VSS sha_nor2  wn=0.6u wp=2u
 XDSP PDB P1D  SHTP  VDDD VSS sha_nand2 wn=2u wp=1.2u
-XDEN PD  P1EB TOPN  VDDD VSS sha_nor2
-XDFN PD  P2B  FLIPN VDDD VSS sha_nor2  wn=0.6u wp=2u
-XDFP PDB P2D  FLIPP VDDD VSS sha_nand2 wn=1.2u wp=1.2u
+XDEN PDB P1EB TOPN  VDDD VSS sha_nand2
+XDFN PDB P2B  FLIPN VDDD VSS sha_nand2 wn=1.2u wp=1u
+XDFP PD  P2D  FLIPP VDDD VSS sha_nor2  wn=0.6u wp=2.4u
 
 * input switches
 XBP VINP BOTP TRKN TRKP VDDD VSS sha_boot
@@ -122,11 +131,40 @@ XCN6 SUMN BOTN cap_cmim w=10u l=10u
 XCN7 SUMN BOTN cap_cmim w=10u l=10u
 XCN8 SUMN BOTN cap_cmim w=10u l=10u
 
-* wire loads
-XWSP SUMP VSS cparasitic c=20f
-XWSN SUMN VSS cparasitic c=20f
-XWOP OUTP VSS cparasitic c=20f
-XWON OUTN VSS cparasitic c=20f
-XWBP BOTP VSS cparasitic c=15f
-XWBN BOTN VSS cparasitic c=15f
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+* signal nodes between the two capacitor arrays
+XWSP SUMP  VSS cparasitic c=20f
+XWSN SUMN  VSS cparasitic c=20f
+XWOP OUTP  VSS cparasitic c=20f
+XWON OUTN  VSS cparasitic c=20f
+XWBP BOTP  VSS cparasitic c=15f
+XWBN BOTN  VSS cparasitic c=15f
+
+* phase lines crossing the block, about 200 um each
+XWP1 P1    VSS cparasitic c=20f
+XWPE P1E   VSS cparasitic c=20f
+XWP2 P2    VSS cparasitic c=20f
+
+* power-down line along the driver row
+XWPD PDB   VSS cparasitic c=5f
+
+* buffer outputs beside their drivers
+XWB1 P1B   VSS cparasitic c=2f
+XWB2 P1D   VSS cparasitic c=2f
+XWB3 P1EB  VSS cparasitic c=2f
+XWB4 P2B   VSS cparasitic c=2f
+XWB5 P2D   VSS cparasitic c=2f
+
+* switch-driver lines to both halves
+XWTN TRKN  VSS cparasitic c=5f
+XWTP TRKP  VSS cparasitic c=5f
+XWEN TOPN  VSS cparasitic c=5f
+XWFN FLIPN VSS cparasitic c=5f
+XWFP FLIPP VSS cparasitic c=5f
+
+* short switch, local
+XWHN SHTN  VSS cparasitic c=2f
+XWHP SHTP  VSS cparasitic c=2f
 .ends sha_core
