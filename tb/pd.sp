@@ -8,13 +8,14 @@ Arnad power-down current with the clock running
 .include top/flash.spice
 .include top/adc_core.spice
 .param period=500n fin=937.5k amplitude=0.4456 phase=17 xdc=0
-.param pd_on=1 pd_fall_ns=1e6 rst_ns=100
+.param pd_on=1 pd_fall_ns=1e6 rst_ns=100 xstep=0 step_ns=1e6
 .model encoder_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder_cosim.vvp"]
 .include tb/converter.inc
 
 .control
 save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch
-tran 1n 3u
+* Nothing switches in power-down but the CLK pin, whose edges set the steps.
+tran 1n 3u 0 20n
 
 * averages over the last two clock periods
 meas tran ivdda avg i(vdda) from=2u to=3u

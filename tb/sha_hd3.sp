@@ -17,6 +17,7 @@ VDDD  vddd   0      {vddd}
 * released from power-down, where every node has its level, as in use
 VPDS  pdsrc  0      pwl(0 {vddd} 100n {vddd} 101n 0)
 RPD   pdsrc  pd     50
+XWPD  pd     0      cparasitic c=100f
 
 VRPS  vrpsrc 0      {vrefp}
 RRP   vrpsrc vrefp  50
@@ -32,6 +33,7 @@ XBIAS vdda 0 pd ib1 ib2 vdda vcmi rdy bias
 
 VCLK  clksrc 0 pulse(0 {vddd} 125n 1n 1n 249n 500n)
 RCLK  clksrc clk 50
+XWCK  clk    0 cparasitic c=50f
 XGEN  vddd 0 clk pd rdy p1 p1e p2 p2e cmpa cmpb clockgen
 XWCA  cmpa   0 cparasitic c=500f
 XWCB  cmpb   0 cparasitic c=250f

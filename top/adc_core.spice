@@ -47,6 +47,8 @@ XWP2E   p2e   VSS cparasitic c=150f
 XWCA    cmpa  VSS cparasitic c=90f
 XWCB    cmpb  VSS cparasitic c=60f
 XWRDY   rdy   VSS cparasitic c=50f
+XWPD    PD    VSS cparasitic c=100f
+XWCK    CLK   VSS cparasitic c=50f
 
 * stage outputs to the next stage and its bank
 XWSHP   shap  VSS cparasitic c=30f

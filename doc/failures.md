@@ -161,3 +161,47 @@ gain of two, because the bench took the -1 dBFS level of a 1 Vpp full scale as
 a peak differential amplitude of 0.89 V instead of 0.45 V. The adc bench now
 sets the peak to half of the full-scale span, and the power-down bench's idle
 sine was corrected with it.
+
+## 23. Whole converter stops after a CLK fall at fast_hot
+
+At fast_hot every whole-converter run stopped on 'timestep too small' 0.3 ns
+after a CLK falling edge (375.3 ns in the trial decks, 1.3753 us and later in
+the sign-off run), at the tight and at looser tolerances alike. The same deck
+without the encoder ran through, and so did the deck with only the encoder's
+input bridges at a truncation tolerance of 7, so the stop comes from the
+XSPICE bridges while trtol is held at 1. No bridge input was near its
+threshold at that time, and moving the clock bridge to the ideal source, a
+hysteresis band or longer bridge delays changed nothing. The converter decks
+now raise trtol to 3 (xtrtol) and place a breakpoint every 0.5 ns over the
+16 ns after each CLK edge. At trtol 7 the run stopped 1.6 to 4.5 ns after a
+CLK edge at typical even with breakpoints every 0.25 ns.
+
+## 24. Reference nets without capacitance
+
+The residue and threshold decks stopped on 'timestep too small' at node vrefp
+once their tolerance was relaxed, because the reference nets had only the
+50 ohm source resistance and the switch junctions on them. The reference and
+common-mode nets now carry their estimated wire load (300 fF each across the
+macro) in adc_core and in every deck that drives them.
+
+## 25. Comparator offsets far beyond the budget under the kit's mismatch
+
+With the kit's mismatch at slow_cold, the comparators' input-referred offsets
+were 40 mV to more than 128 mV (27 of 43 thresholds of one sample beyond the
++/-128 mV search), against a sigma of 4 mV in the DNL budget, and cmp_edge
+with two mismatch samples gave 12 and 22 wrong decisions. The input pairs,
+with their sources at VSS and gates near VCM, gain little before the
+minimum-length latch devices regenerate, so the latch and clock-switch
+mismatch sets the offset. Without mismatch the outer thresholds also land
+about 2.5 % short of nominal from the pairs' nonlinearity.
+
+## 26. Comparators repeat their last decision at a 40 ns strobe period
+
+In the threshold search the comparators repeated their previous decision when
+strobed every 40 ns. The search strobes every 100 ns, as cmp_edge does.
+
+## 27. Two MDACs in one deck find no operating point
+
+A deck with both MDACs and the SC CMFBs found no operating point ('Transient
+op failed'). The residue deck of the mismatch bench starts its transient from
+zero (uic) and spends one warm-up cycle before the first measured residue.
