@@ -12,7 +12,7 @@ CLOCK_HZ = 2e6
 PERIOD = 1.0 / CLOCK_HZ
 PERIOD_NS = PERIOD * 1e9
 RESET_NS = 100.0
-LEVELS = ("sha", "mdac", "subadc", "flash", "adc_core")
+LEVELS = ("cells/mdac1", "top/sha", "top/subadc", "top/flash", "top/adc_core")
 DEFAULTS = {
     "fin": 0.0,
     "amplitude": 0.0,
@@ -93,7 +93,7 @@ def deck_text(title, header, netlist, params, stop, control, settings="fast"):
     chosen = SETTINGS[settings]
     values = dict(DEFAULTS, period=PERIOD, **params)
     param_line = " ".join(f"{name}={value:.6g}" for name, value in values.items())
-    includes = "\n".join(f".include {ROOT}/top/{level}.spice" for level in LEVELS)
+    includes = "\n".join(f".include {ROOT}/{level}.spice" for level in LEVELS)
     vvp = ROOT / "build" / "rtl" / "encoder_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run 'make rtl' first")

@@ -91,12 +91,13 @@ def thermometer_of(codes):
 # Deck writing
 # ---------------------------------------------------------------------------
 def template_body(name):
-    """A tb/ template without its title line, its top/ levels from the project."""
+    """A tb/ template without its title line, its levels from the project."""
     lines = (ROOT / "tb" / name).read_text().splitlines()
     body = []
     for line in lines[1:]:
-        if line.lower().startswith(".include top/"):
-            line = f".include {ROOT}/{line.split(None, 1)[1]}"
+        fields = line.split(None, 1)
+        if fields and fields[0].lower() == ".include" and fields[1].startswith(("top/", "cells/")):
+            line = f".include {ROOT}/{fields[1]}"
         body.append(line)
     return lines[0], "\n".join(body)
 

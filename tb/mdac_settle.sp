@@ -3,7 +3,6 @@ mdac_settle: first-stage residue settling and static error over codes 0 to 14
 * mdac_settle.sp: MDAC1 residue settling and static error
 * ---------------------------------------------------------------------------
 
-.include top/mdac.spice
 .include cells/mdac1.spice
 
 .param wamp = 246n

@@ -6,7 +6,7 @@ mismatch_mdac: both MDACs with forced codes, one amplification a cycle
 * stage through 200 ohm and its T lines through 50 ohm, changed 100 ns into
 * each sampling phase, and the .tran and wrdata lines.
 
-.include top/mdac.spice
+.include cells/mdac1.spice
 
 .param wamp = 246n
 .param tcyc = {wamp+254n}
@@ -53,7 +53,7 @@ RPAB  pbsrc  pab  50
 * ---------------------------------------------------------------------------
 XS1 vdda vddd 0 in1p in1n out1p out1n vrefp vrefn vcm vcmi ib2
 +   t1_14 t1_13 t1_12 t1_11 t1_10 t1_9 t1_8 t1_7 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1
-+   ps pse pa pd rdy mdac
++   ps pse pa pd rdy mdac1
 
 * eight units per side on their own switches, top plates to VCMI
 XLNP1 out1p pa    lbp1 0        sg13_lv_nmos w=3u l=0.3u
@@ -116,7 +116,7 @@ XC1N out1n 0 cparasitic c=140f
 * ---------------------------------------------------------------------------
 XS2 vdda vddd 0 in2p in2n out2p out2n vrefp vrefn vcm vcmi ib3
 +   t2_14 t2_13 t2_12 t2_11 t2_10 t2_9 t2_8 t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1
-+   ps pse pa pd rdy mdac
++   ps pse pa pd rdy mdac1
 
 * flash inputs, 15 comparators of about 10 fF per side
 XC2P out2p 0 cparasitic c=150f

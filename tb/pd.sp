@@ -3,7 +3,7 @@ Arnad power-down current with the clock running
 * pd.sp: supply, reference and input current in power-down
 * ===========================================================================
 .include top/sha.spice
-.include top/mdac.spice
+.include cells/mdac1.spice
 .include top/subadc.spice
 .include top/flash.spice
 .include top/adc_core.spice

@@ -4,7 +4,7 @@ sha_hd3: sample-and-hold distortion near Nyquist through 200 ohm
 * ---------------------------------------------------------------------------
 
 .include top/sha.spice
-.include top/mdac.spice
+.include cells/mdac1.spice
 
 .param fin      = {15/32*2e6}
 .param amp      = {0.5*pow(10, -1/20)}
@@ -54,12 +54,23 @@ RINN  innsrc inn 200
 XSHA  vdda vddd 0 inp inn shap shan vcm vcmi ib1 p1 p1e p2 pd rdy sha
 XMDAC vdda vddd 0 shap shan r1p r1n vrefp vrefn vcm vcmi ib2
 +     0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd
-+     p2 p2e p1 pd rdy mdac
++     p2 p2e p1 pd rdy mdac1
 XWSP  shap   0 cparasitic c=140f
 XWSN  shan   0 cparasitic c=140f
 * MDAC2's sampling capacitors, about 1.2 pF per side
 XL1P  r1p    vcm cap_cmim w=28.3u l=28.3u
 XL1N  r1n    vcm cap_cmim w=28.3u l=28.3u
+
+* ---------------------------------------------------------------------------
+* Simulator settings, as the converter decks
+* ---------------------------------------------------------------------------
+* a breakpoint every 0.5 ns over the 16 ns after each CLK edge, trtol 3
+.options trtol=3
+VBREAK breaks 0 pwl(0n 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1 4n 0
++ 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 8.5n 1
++ 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1 12n 0 12.5n 1 13n 0
++ 13.5n 1 14n 0 14.5n 1 15n 0 15.5n 1 16n 0 250n 0) td=125n r=0
+RBREAK breaks 0 1k
 
 .control
 save v(shap) v(shan)

@@ -18,14 +18,14 @@ xsub1   VDDD VSS shap shan VREFP VREFN cmpa PD
 + T1_14 T1_13 T1_12 T1_11 T1_10 T1_9 T1_8 T1_7 T1_6 T1_5 T1_4 T1_3 T1_2 T1_1 subadc
 xmdac1  VDDA VDDD VSS shap shan res1p res1n VREFP VREFN VCM vcmi ib2
 + T1_14 T1_13 T1_12 T1_11 T1_10 T1_9 T1_8 T1_7 T1_6 T1_5 T1_4 T1_3 T1_2 T1_1
-+ p2 p2e p1 PD rdy mdac
++ p2 p2e p1 PD rdy mdac1
 
 * second stage
 xsub2   VDDD VSS res1p res1n VREFP VREFN cmpb PD
 + T2_14 T2_13 T2_12 T2_11 T2_10 T2_9 T2_8 T2_7 T2_6 T2_5 T2_4 T2_3 T2_2 T2_1 subadc
 xmdac2  VDDA VDDD VSS res1p res1n res2p res2n VREFP VREFN VCM vcmi ib3
 + T2_14 T2_13 T2_12 T2_11 T2_10 T2_9 T2_8 T2_7 T2_6 T2_5 T2_4 T2_3 T2_2 T2_1
-+ p1 p1e p2 PD rdy mdac
++ p1 p1e p2 PD rdy mdac1
 
 * final flash
 xflash  VDDD VSS res2p res2n VREFP VREFN cmpa PD

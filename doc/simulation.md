@@ -1,0 +1,40 @@
+# Arnad simulation settings
+
+## 1. Converter decks
+
+The whole converter is about 1,900 PSP transistors with the encoder in Icarus through d_cosim. Each CLK edge sets off the phase buffers, the switch drivers and the comparators' regeneration, and at the tight settings it drew about 550 time points, so one conversion cost about 360 CPU s. The converter decks (arnad/converter.py) therefore run at the fast settings below, and fall back once to the steady settings if a run stops on 'timestep too small'. The retries figure of the adc and wakeup benches counts such fallbacks.
+
+| Settings | reltol | trtol | Breakpoints |
+|---|---|---|---|
+| tight | 1e-4 | 1 (held by XSPICE) | none |
+| fast | 1e-3 | 3 (xtrtol) | every 0.5 ns over the 16 ns after each CLK edge |
+| steady | 1e-3 | 1 (held by XSPICE) | as fast |
+
+The breakpoints come from a bench-only PWL source on a node of its own. The 16 ns window is twice the slowest delay of the clock generator (a 5.8 ns lead of Px behind PxE and 2.9 ns of non-overlap at slow_cold), so it covers every corner without depending on one corner's timing. The gear method and the kit's models are as in every other bench.
+
+## 2. Trials
+
+The settings were chosen from trial runs of the converter deck of arnad/converter.py over the first 2.5 us (power-down release at 100 ns, clock restart, five CLK edges with the pipeline running), on the cells of commit 5b07ca5 with a scratch header per corner. These trial decks were not kept. The table below lists them.
+
+| Trial | Corner | reltol | trtol | Breakpoint step | CPU s | Result |
+|---|---|---|---|---|---|---|
+| A | typ | 1e-4 | 1 | none | 812 | ran through, 4,976 points |
+| B | typ | 1e-3 | 1 | 1 ns | 488 | ran through, 2,832 points, same decisions as A |
+| B | fast_hot | 1e-3 | 1 | 1 ns | 106 | stopped 0.3 ns after the CLK fall at 375 ns |
+| A | fast_hot | 1e-4 | 1 | none | 100 | stopped at the same point |
+| C | typ | 1e-4 | 7 | 1 ns | 497 | stopped 4.5 ns after the CLK rise at 2.125 us |
+| D | typ | 1e-3 | 7 | 1 ns | 402 | stopped 4.5 ns after the CLK fall at 2.375 us |
+| E | typ | 1e-3 | 7 | 0.25 ns | 411 | stopped 1.6 ns after the CLK fall at 2.375 us |
+| E | fast_hot | 1e-3 | 7 | 0.25 ns | 398 | ran through |
+| F | typ | 1e-3 | 3 | 0.5 ns | 379 | ran through, same decisions as A |
+| F | fast_hot | 1e-3 | 3 | 0.5 ns | 372 | ran through |
+
+The stop at fast_hot with trtol held at 1 comes from the encoder's input bridges (doc/failures.md, section 23). Setting F became the fast settings, and B the steady ones.
+
+## 3. The adc record at both settings
+
+`make settings-check` runs the adc bench at typical once at the tight and once at the fast settings, and `arnad/compare_settings.py` compares every comparator decision of the 32-code record (the thermometer buses at each CLK rise from three periods before the first code of the window) and the SNDR, which must move by less than 0.3 dB. Its results are recorded in section 4 with the run that made them.
+
+## 4. Records
+
+The first adc run at the fast settings (`signoff sim signoff/arnad.toml adc --corner typ`, commit 0c4d639 with the reference-net wire loads of 14aeb76, schematic) gave 60.59 dB SNDR, 63.22 dB SFDR and 3.20 mW in 2,008 CPU s for two runs of 9.885 us, 101.6 CPU s per microsecond. The landed circuit had given 60.6 dB SNDR and 63.2 dB SFDR at the tight settings in four runs of 8 codes.
