@@ -4,44 +4,51 @@
 .subckt ota VDDA VSS INP INN OUTP OUTN VCM IBIAS P1 P2 PD RDY
 
 * ---------------------------------------------------------------- supply cut
-* 40 um header: about 15 mV at 0.65 mA, the one path from VDDA to every branch
-XHD   VDDI  PD    VDDA VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+* 120/0.2 um header: about 20 mV at slow_cold, 90 nA of leakage at fast_hot.
+* At 0.2 um a PMOS leaks a quarter of what it does at 0.13 um per unit of
+* drive, so the wider header costs less power-down current than the old one.
+XHD   VDDI  PD    VDDA VDDA sg13_lv_pmos w=120u l=0.2u ng=12
 
 * ---------------------------------------------------------------- bias
 XB0   IBIAS IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
 XB1   VBP   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
 XB2   VBP   VBP   VDDI VDDI sg13_lv_pmos w=4u   l=0.5u
-* NMOS cascode gate: replica of M5 over 0.2 V of resistor drop
+* folding sources on their own diode, at a quarter of the tail's density
+XB1Q  VBQ   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
+XB3   VBQ   VBQ   VDDI VDDI sg13_lv_pmos w=16u  l=0.5u
+* NMOS cascode gate: replica of M5 over 0.22 V of resistor drop
 XB4   VCN   VBP   VDDI VDDI sg13_lv_pmos w=4u   l=0.5u
-XB5   VCN   VCN   NCR  VSS  sg13_lv_nmos w=8u   l=0.5u
-XRCN  NCR   VSS   VSS  rppd w=1u l=77u
-* PMOS cascode gate: replica of M3 under 0.3 V of resistor drop
-XRCP  VDDI  PCR   VSS  rppd w=1u l=105u
-XB8   VCP   VCP   PCR  VDDI sg13_lv_pmos w=8u   l=0.5u
+XB5   VCN   VCN   NCR  VSS  sg13_lv_nmos w=8u   l=1u
+XRCN  NCR   VSS   VSS  rppd w=1u l=85u
+* PMOS cascode gate: a diode at 12 times the density of M3 under a small
+* resistor drop, so the headroom of M2 follows its own Vdsat over corners
+XRCP  VDDI  PCR   VSS  rppd w=1u l=26u
+XB8   VCP   VCP   PCR  VDDI sg13_lv_pmos w=2u   l=0.5u
 XB9   VCP   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
 
 * ---------------------------------------------------------------- stage 1
 * folded cascode, so the gate level of stage 2 is free of the input stack
-XM0   TAIL  VBP   VDDI VDDI sg13_lv_pmos w=88u l=0.5u  ng=8
+XM0   TAIL  VBP   VDDI VDDI sg13_lv_pmos w=88u  l=0.5u  ng=8
 * 22 x IBIAS tail; wide short pair near gm/Id 15 for gm1 against Cc
-XM1A  FA    INP   TAIL TAIL sg13_lv_pmos w=64u l=0.25u ng=8
-XM1B  FB    INN   TAIL TAIL sg13_lv_pmos w=64u l=0.25u ng=8
-* 40 uA folded branches; sinks carry half the tail plus that
-XM2A  PA    VBP   VDDI VDDI sg13_lv_pmos w=16u l=0.5u  ng=2
-XM2B  PB    VBP   VDDI VDDI sg13_lv_pmos w=16u l=0.5u  ng=2
-XM3A  X1A   VCP   PA   VDDI sg13_lv_pmos w=32u l=0.5u  ng=4
-XM3B  X1B   VCP   PB   VDDI sg13_lv_pmos w=32u l=0.5u  ng=4
-XM5A  X1A   VCN   FA   VSS  sg13_lv_nmos w=32u l=0.5u  ng=4
-XM5B  X1B   VCN   FB   VSS  sg13_lv_nmos w=32u l=0.5u  ng=4
-XM7A  FA    VBL   VSS  VSS  sg13_lv_nmos w=60u l=1u    ng=8
-XM7B  FB    VBL   VSS  VSS  sg13_lv_nmos w=60u l=1u    ng=8
+XM1A  FA    INP   TAIL TAIL sg13_lv_pmos w=64u  l=0.25u ng=8
+XM1B  FB    INN   TAIL TAIL sg13_lv_pmos w=64u  l=0.25u ng=8
+* 4 x IBIAS folded branches near weak inversion, for headroom at fast_hot
+XM2A  PA    VBQ   VDDI VDDI sg13_lv_pmos w=64u  l=0.5u  ng=8
+XM2B  PB    VBQ   VDDI VDDI sg13_lv_pmos w=64u  l=0.5u  ng=8
+XM3A  X1A   VCP   PA   VDDI sg13_lv_pmos w=96u  l=0.5u  ng=8
+XM3B  X1B   VCP   PB   VDDI sg13_lv_pmos w=96u  l=0.5u  ng=8
+* long NMOS cascodes and sinks: the NMOS side sets the stage-1 gain
+XM5A  X1A   VCN   FA   VSS  sg13_lv_nmos w=64u  l=1u    ng=8
+XM5B  X1B   VCN   FB   VSS  sg13_lv_nmos w=64u  l=1u    ng=8
+XM7A  FA    VBL   VSS  VSS  sg13_lv_nmos w=120u l=2u    ng=12
+XM7B  FB    VBL   VSS  VSS  sg13_lv_nmos w=120u l=2u    ng=12
 
 * ---------------------------------------------------------------- stage 2
 * 150 uA per side; 28 um holds X1 below the PMOS cascode limit at fast_hot
-XM9A  OUTP  X1A   VDDI VDDI sg13_lv_pmos w=28u l=0.3u  ng=4
-XM9B  OUTN  X1B   VDDI VDDI sg13_lv_pmos w=28u l=0.3u  ng=4
-XM11A OUTP  IBIAS VSS  VSS  sg13_lv_nmos w=30u l=1u    ng=6
-XM11B OUTN  IBIAS VSS  VSS  sg13_lv_nmos w=30u l=1u    ng=6
+XM9A  OUTP  X1A   VDDI VDDI sg13_lv_pmos w=28u  l=0.3u  ng=4
+XM9B  OUTN  X1B   VDDI VDDI sg13_lv_pmos w=28u  l=0.3u  ng=4
+XM11A OUTP  IBIAS VSS  VSS  sg13_lv_nmos w=30u  l=1u    ng=6
+XM11B OUTN  IBIAS VSS  VSS  sg13_lv_nmos w=30u  l=1u    ng=6
 
 * ---------------------------------------------------------------- compensation
 * 3 pF for noise; 1.5 kOhm is twice 1/gm2, so the zero sits in the left half
@@ -54,12 +61,28 @@ XRZB  ZB    OUTN  VSS rppd w=2u l=11.5u
 * ---------------------------------------------------------------- CMFB control
 * The sink bias is a diode fed by a fixed and a CMFB-steered PMOS, so a high
 * output common mode lowers the sink current and the loop stays negative.
-XD0   VBL   VBL   VSS  VSS  sg13_lv_nmos w=8u  l=1u
-XDF   VBL   VBP   VDDI VDDI sg13_lv_pmos w=4u  l=0.5u
-XDC   VBL   VC    VDDI VDDI sg13_lv_pmos w=4u  l=0.5u
-* running bias of the CMFB, a replica of XDC at its nominal current
-XCB0  VCB   VCB   VDDI VDDI sg13_lv_pmos w=4u  l=0.5u
-XCB1  VCB   IBIAS VSS  VSS  sg13_lv_nmos w=2u  l=1u
+XD0   VBL   VBL   VSS  VSS  sg13_lv_nmos w=16u  l=2u
+XDF   VBL   VBP   VDDI VDDI sg13_lv_pmos w=4u   l=0.5u
+XDC   VBL   VC    VDDI VDDI sg13_lv_pmos w=8u   l=1u
+
+* ---------------------------------------------------------------- CMFB reference
+* Cr is refreshed between VCM and VCB, so the output common mode settles at
+* VCM + VC - VCB. While running, VCB is the gate of a diode that carries the
+* current of a copy of XDC at VC, so VCB equals VC and the common mode is
+* exactly VCM. During the preset VC is tied to VCB, which closes that copy on
+* itself, so the diode then takes IBIAS instead (the open-loop estimate).
+XCB0  VCB   VCB   VDDI VDDI sg13_lv_pmos w=8u   l=1u
+XCB1  NCB   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
+XCB2  VCB   PRE   NCB  VSS  sg13_lv_nmos w=1u   l=0.13u
+* The copy's mirror is cascoded from VCN and its input sits at one NMOS Vgs,
+* so the copy and the diode see the same drain levels. A plain mirror left
+* VCB 9 mV off VC at fast_hot, and a stacked cascode starved XCC0 at slow_cold.
+XCC0  NCK   VC    VDDI VDDI sg13_lv_pmos w=8u   l=1u
+XCC4  NCK   VCN   NCC  VSS  sg13_lv_nmos w=8u   l=1u
+XCC1  NCC   NCK   VSS  VSS  sg13_lv_nmos w=4u   l=2u
+XCC2  NCD   NCK   VSS  VSS  sg13_lv_nmos w=4u   l=2u
+XCC5  NCM   VCN   NCD  VSS  sg13_lv_nmos w=8u   l=1u
+XCC3  VCB   ACT   NCM  VSS  sg13_lv_nmos w=1u   l=0.13u
 
 * ---------------------------------------------------------------- CMFB capacitors
 XCSA  STA   VC    cap_cmim w=11.5u l=11.5u
@@ -75,13 +98,18 @@ XL2   PRE   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XL3   PRE   RDY   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XL4   PREB  PRE   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XL5   PREB  PRE   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-* refresh phase R = P1 or PRE
-XL6   RFN   P1    VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XL7   RB    PRE   RFN  VDDA sg13_lv_pmos w=0.6u l=0.13u
-XL8   RB    P1    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XL9   RB    PRE   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XL10  R     RB    VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XL11  R     RB    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+* refresh phase R = (P1 and ACT) or PRE, so no refresh switch meets a
+* power-down clamp while the clock runs
+XL6   P1A   P1    VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XL7   P1A   ACT   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XL8   P1A   P1    RFN  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XL9   RFN   ACT   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XL10  R     P1A   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XL11  R     PREB  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XL28  R     P1A   RFM  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XL29  RFM   PREB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XL30  RB    R     VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XL31  RB    R     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * ACT = RDY and not PD closes the sense path
 XL14  ACN   PD    VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XL15  ACT   PRE   ACN  VDDA sg13_lv_pmos w=0.6u l=0.13u
@@ -98,6 +126,27 @@ XL22  S     P2B   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XL23  S     ACTB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XL24  SB    S     VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XL25  SB    S     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+* TIE = not RDY ties VC to VCB in power-down as well as in the preset
+XL26  TIE   RDY   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XL27  TIE   RDY   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ---------------------------------------------------------------- wire loads
+* 2 fF on each local gate output, 5 fF on the lines that reach the switches
+* at both CMFB capacitor pairs
+XWPRN PRN   VSS   cparasitic c=1f
+XWPRE PRE   VSS   cparasitic c=5f
+XWPRB PREB  VSS   cparasitic c=5f
+XWP1A P1A   VSS   cparasitic c=2f
+XWRB  RB    VSS   cparasitic c=5f
+XWR   R     VSS   cparasitic c=5f
+XWACN ACN   VSS   cparasitic c=1f
+XWACT ACT   VSS   cparasitic c=5f
+XWACB ACTB  VSS   cparasitic c=5f
+XWP2B P2B   VSS   cparasitic c=2f
+XWSEN SEN   VSS   cparasitic c=1f
+XWS   S     VSS   cparasitic c=5f
+XWSB  SB    VSS   cparasitic c=5f
+XWTIE TIE   VSS   cparasitic c=2f
 
 * ---------------------------------------------------------------- CMFB switches
 * refresh: Cr between VCM and VCB
@@ -134,13 +183,41 @@ XSP1N OUTP  PRE   VCM  VSS  sg13_lv_nmos w=1u   l=0.13u
 XSP1P OUTP  PREB  VCM  VDDA sg13_lv_pmos w=2u   l=0.13u
 XSP2N OUTN  PRE   VCM  VSS  sg13_lv_nmos w=1u   l=0.13u
 XSP2P OUTN  PREB  VCM  VDDA sg13_lv_pmos w=2u   l=0.13u
-XSP3N VC    PRE   VCB  VSS  sg13_lv_nmos w=0.5u l=0.13u
-XSP3P VC    PREB  VCB  VDDA sg13_lv_pmos w=1u   l=0.13u
+XSP3N VC    TIE   VCB  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XSP3P VC    RDY   VCB  VDDA sg13_lv_pmos w=1u   l=0.13u
 
 * ---------------------------------------------------------------- power-down clamps
+* With PD high every node sits at VSS: the rail is clamped, and each bias,
+* cascode, signal and capacitor node is tied, so no node is held by leakage
+* alone. VC follows VCB through the TIE switch.
 XPD0  IBIAS PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XPD1  VBL   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XPD2  X1A   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XPD3  X1B   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD4  VDDI  PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD5  OUTP  PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD6  OUTN  PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD7  VBP   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD8  VBQ   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD9  VCN   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD10 VCP   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD11 TAIL  PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD12 FA    PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD13 FB    PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD14 PA    PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD15 PB    PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD16 VCB   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD17 NCC   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD18 STA   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD19 STB   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD20 RTA   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD21 RBA   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD22 RTB   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD23 RBB   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD24 NCB   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD25 NCM   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD26 SEN   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD27 NCK   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD28 NCD   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 .ends ota
