@@ -13,7 +13,11 @@ mdac_settle: first-stage residue settling and static error over codes 0 to 14
 * ---------------------------------------------------------------------------
 VDDA  vdda   0      {vdd}
 VDDD  vddd   0      {vddd}
-VPD   pd     0      0
+* released from power-down at 100 ns, as in use: the SC CMFB has no DC
+* operating point of its own
+VPDS  pdsrc  0      pwl(0 {vddd} 100n {vddd} 101n 0)
+RPD   pdsrc  pd     50
+XWPD  pd     0      cparasitic c=100f
 
 VRPS  vrpsrc 0      {vrefp}
 RRP   vrpsrc vrefp  50
@@ -41,43 +45,44 @@ RPAE  aesrc  pae  50
 * ---------------------------------------------------------------------------
 * Codes and inputs, one cycle each
 * ---------------------------------------------------------------------------
-* cycle  0    1    2    3      4    5       6
+* cycle  0-1  2    3    4      5    6       7
 * code   0    14   0    7      8    3       11
 * x      -1   +1   -1   +1/8   0    -3/8    +3/8
-* residue r = 8x - (c - 7) is -1, +1, -1, +1, -1, +1, -1: every cycle is a
+* Cycles 0 and 1 wake the MDAC from power-down, as in use. From cycle 2 on
+* the residue r = 8x - (c - 7) is +1, -1, +1, -1, +1, -1: every cycle is a
 * full-scale step, and codes 7, 3 and 11 put one merged capacitor on VCM.
 * Each T line changes 100 ns into the sampling phase, as the latches would.
-VT1  tsrc1  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd})
+VT1  tsrc1  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd})
 RT1  tsrc1  t1  50
-VT2  tsrc2  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd})
+VT2  tsrc2  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd})
 RT2  tsrc2  t2  50
-VT3  tsrc3  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd})
+VT3  tsrc3  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd})
 RT3  tsrc3  t3  50
-VT4  tsrc4  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT4  tsrc4  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd} {6*tcyc+100n} {vddd} {6*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT4  tsrc4  t4  50
-VT5  tsrc5  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT5  tsrc5  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd} {6*tcyc+100n} {vddd} {6*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT5  tsrc5  t5  50
-VT6  tsrc6  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT6  tsrc6  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd} {6*tcyc+100n} {vddd} {6*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT6  tsrc6  t6  50
-VT7  tsrc7  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {3*tcyc+100n} 0 {3*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT7  tsrc7  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd} {6*tcyc+100n} {vddd} {6*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT7  tsrc7  t7  50
-VT8  tsrc8  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {4*tcyc+100n} 0 {4*tcyc+101n} {vddd} {5*tcyc+100n} {vddd} {5*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT8  tsrc8  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {5*tcyc+100n} 0 {5*tcyc+101n} {vddd} {6*tcyc+100n} {vddd} {6*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT8  tsrc8  t8  50
-VT9  tsrc9  0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT9  tsrc9  0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT9  tsrc9  t9  50
-VT10 tsrc10 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT10 tsrc10 0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT10 tsrc10 t10 50
-VT11 tsrc11 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0 {6*tcyc+100n} 0 {6*tcyc+101n} {vddd})
+VT11 tsrc11 0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0 {7*tcyc+100n} 0 {7*tcyc+101n} {vddd})
 RT11 tsrc11 t11 50
-VT12 tsrc12 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0)
+VT12 tsrc12 0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0)
 RT12 tsrc12 t12 50
-VT13 tsrc13 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0)
+VT13 tsrc13 0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0)
 RT13 tsrc13 t13 50
-VT14 tsrc14 0 pwl(0 0 {1*tcyc+100n} 0 {1*tcyc+101n} {vddd} {2*tcyc+100n} {vddd} {2*tcyc+101n} 0)
+VT14 tsrc14 0 pwl(0 0 {2*tcyc+100n} 0 {2*tcyc+101n} {vddd} {3*tcyc+100n} {vddd} {3*tcyc+101n} 0)
 RT14 tsrc14 t14 50
 
-VINP  inpsrc 0 pwl(0 {vcm+(-1)/4} {1*tcyc} {vcm+(-1)/4} {1*tcyc+1n} {vcm+1/4} {2*tcyc} {vcm+1/4} {2*tcyc+1n} {vcm+(-1)/4} {3*tcyc} {vcm+(-1)/4} {3*tcyc+1n} {vcm+0.125/4} {4*tcyc} {vcm+0.125/4} {4*tcyc+1n} {vcm+0/4} {5*tcyc} {vcm+0/4} {5*tcyc+1n} {vcm+(-0.375)/4} {6*tcyc} {vcm+(-0.375)/4} {6*tcyc+1n} {vcm+0.375/4})
-VINN  innsrc 0 pwl(0 {vcm-(-1)/4} {1*tcyc} {vcm-(-1)/4} {1*tcyc+1n} {vcm-1/4} {2*tcyc} {vcm-1/4} {2*tcyc+1n} {vcm-(-1)/4} {3*tcyc} {vcm-(-1)/4} {3*tcyc+1n} {vcm-0.125/4} {4*tcyc} {vcm-0.125/4} {4*tcyc+1n} {vcm-0/4} {5*tcyc} {vcm-0/4} {5*tcyc+1n} {vcm-(-0.375)/4} {6*tcyc} {vcm-(-0.375)/4} {6*tcyc+1n} {vcm-0.375/4})
+VINP  inpsrc 0 pwl(0 {vcm+(-1)/4} {2*tcyc} {vcm+(-1)/4} {2*tcyc+1n} {vcm+1/4} {3*tcyc} {vcm+1/4} {3*tcyc+1n} {vcm+(-1)/4} {4*tcyc} {vcm+(-1)/4} {4*tcyc+1n} {vcm+0.125/4} {5*tcyc} {vcm+0.125/4} {5*tcyc+1n} {vcm+0/4} {6*tcyc} {vcm+0/4} {6*tcyc+1n} {vcm+(-0.375)/4} {7*tcyc} {vcm+(-0.375)/4} {7*tcyc+1n} {vcm+0.375/4})
+VINN  innsrc 0 pwl(0 {vcm-(-1)/4} {2*tcyc} {vcm-(-1)/4} {2*tcyc+1n} {vcm-1/4} {3*tcyc} {vcm-1/4} {3*tcyc+1n} {vcm-(-1)/4} {4*tcyc} {vcm-(-1)/4} {4*tcyc+1n} {vcm-0.125/4} {5*tcyc} {vcm-0.125/4} {5*tcyc+1n} {vcm-0/4} {6*tcyc} {vcm-0/4} {6*tcyc+1n} {vcm-(-0.375)/4} {7*tcyc} {vcm-(-0.375)/4} {7*tcyc+1n} {vcm-0.375/4})
 RINP  inpsrc inp  200
 RINN  innsrc inn  200
 
@@ -149,19 +154,19 @@ XCLN outn 0 cparasitic c=140f
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-let codes = 0*vector(7)
-let codes[1] = 14
-let codes[3] = 7
-let codes[4] = 8
-let codes[5] = 3
-let codes[6] = 11
+let codes = 0*vector(8)
+let codes[2] = 14
+let codes[4] = 7
+let codes[5] = 8
+let codes[6] = 3
+let codes[7] = 11
 
 * ---------------------------------------------------------------- normal phase
-tran 1n 3.5u
+tran 1n 4u
 let res = v(outp) - v(outn)
-let rend = vector(7)
-let k = 1
-while k lt 7
+let rend = vector(8)
+let k = 2
+while k lt 8
   let t = k*500e-9 + 250.5e-9 + 233e-9
   meas tran rk find res at=$&t
   let rend[k] = rk
@@ -173,13 +178,13 @@ end
 * normal run's vectors stay in its plot, tran1.
 alterparam wamp=2u
 reset
-tran 20n 15.8u
+tran 20n 18.05u
 let res  = v(outp) - v(outn)
 let xdif = v(inp) - v(inn)
 let error_pct = 0
 let static_error_lsb = 0
-let k = 1
-while k lt 7
+let k = 2
+while k lt 8
   let tc = 2254e-9
   let t = k*tc + 250.5e-9 + 1990e-9
   let ts = k*tc + 200e-9

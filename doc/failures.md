@@ -205,3 +205,61 @@ strobed every 40 ns. The search strobes every 100 ns, as cmp_edge does.
 A deck with both MDACs and the SC CMFBs found no operating point ('Transient
 op failed'). The residue deck of the mismatch bench starts its transient from
 zero (uic) and spends one warm-up cycle before the first measured residue.
+
+## 28. No operating point in power-down at slow_cold
+
+The whole converter found no operating point in power-down at slow_cold with
+the bench's inputs, because the gated rails of sha_core, mdac_array and the
+comparators, VCMI, the summing nodes and bottom plates, and the OTA's gated
+rail and CMFB capacitor plates were held only by leakage. Every gated rail is
+now clamped to VSS by PD, VCMI is tied to VSS, the top-plate, midscale and
+feedback switches close in power-down so that the summing nodes sit at VCMI
+and the bottom plates at VCM or the OTA outputs, and the OTA ties its gated
+rail, CMFB plates, VC, VCB and inner bias nodes to VSS. The top plates wake at
+VSS, so the first P1E pulls VCMI down once by charge sharing (about 7 pF of
+top plates against 1.9 pF of decoupling), and the replica restores it within
+100 to 150 ns, inside the pipeline flush.
+
+## 29. PMOS cascode in triode at fast_hot
+
+The OTA's PMOS cascode XM3 sat in triode at fast_hot (-20 mV of Vds - Vdsat),
+because its bias was a fixed resistor drop that grows with the bias current
+over corners while X1 follows VDD - Vsg9. The folding sources now run near
+weak inversion on their own diode, and the cascode bias is a denser diode over
+a small drop, so the headroom of XM2 follows its own Vdsat.
+
+## 30. OTA supply header dropping 40 mV
+
+The 40/0.13 um header of the OTA dropped about 40 mV at typical, not the 15 mV
+its comment claimed, and took that from the second stage and the tail. It is
+now 120/0.2 um, which at fast_hot leaks about a quarter as much per unit of
+drive as a minimum-length device.
+
+## 31. OTA gain limited by the NMOS folding side
+
+The first stage's gain over the full residue swing was limited by the NMOS
+cascodes (intrinsic gain about 18 over about 8 kOhm of sink). Longer cascodes
+(64/1 um) and sinks (120/2 um) raised the smallest incremental gain over
+r = +/-1 from 65.9 to 74.8 dB at slow_cold.
+
+## 32. Output common mode set by an open-loop replica
+
+The SC CMFB held the output common mode at VCM + (VC - VCB), with VCB from an
+open-loop replica, so it sat up to 31 mV from VCM. VCB is now a diode that
+carries a copy of the control device's current at VC through a low-voltage
+cascode mirror, so VCB equals VC. A plain mirror left 9 mV at fast_hot, and a
+stacked cascode starved the copy at slow_cold (11 mV). During the wake-up
+preset the replica still drives VCB, as before.
+
+## 33. Power-down ties fighting the CMFB refresh
+
+Ties of the CMFB capacitor plates to VSS in power-down met the refresh
+switches, which P1 still closed, and drew 75 uA from VCM at slow_cold. The
+refresh is now gated by ACT (RDY high and PD low).
+
+## 34. OTA gain read from an unsettled residue
+
+With 250 ns phases, the r = -1 point of the full-swing gain bench had not
+settled at slow_cold and gave a false 65.9 to 69.3 dB. The bench's phases are
+500 ns, and its small step for the unity-gain frequency sits 300 ns into the
+amplification, clear of the start-up transient.
