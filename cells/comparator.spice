@@ -8,6 +8,8 @@
 * ---------------------------------------------------------------------------
 * 2 um header, about 6 nA per comparator in power-down at fast_hot
 XHEAD  vgated PD   VDDD   VDDD sg13_lv_pmos w=2u   l=0.13u
+* rail clamp: the gated rail rests at VSS, not at a leakage level
+XCLAMP vgated PD   VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------------------
 * StrongARM
@@ -64,4 +66,17 @@ XKP4   QB     Q    VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 * both outputs at VSS in power-down
 XPD1   Q      PD   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 XPD2   QB     PD   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+* strobe line, this comparator's share across the bank
+XWCK   CLK    VSS  cparasitic c=3f
+* StrongARM outputs and latch, local
+XWON   out_n  VSS  cparasitic c=1f
+XWOP   out_p  VSS  cparasitic c=1f
+XWST   set    VSS  cparasitic c=1f
+XWRS   reset  VSS  cparasitic c=1f
+XWQ    Q      VSS  cparasitic c=2f
+XWQB   QB     VSS  cparasitic c=1f
 .ends comparator
