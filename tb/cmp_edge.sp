@@ -193,7 +193,7 @@ while k lt 15
     let q = v(st$i)[$&n] gt h
     let missed = missed + (q ne sub_above[k])
   end
-  let errors = errors + missed
+  let errors = errors + missed*(i0 eq 9)
   let errors_outer = errors_outer + missed*(i0 ne 9)
   let k = k + 1
 end
