@@ -146,6 +146,8 @@ def run_with_fallback(name, run, settings):
             cpu += error.cpu
             if "timestep too small" not in str(error).lower() or settings not in FALLBACK:
                 raise
+            # the stopped attempt's log stays beside the retry's
+            (folder / "ngspice.log").rename(folder / f"ngspice.{settings}.log")
             settings = FALLBACK[settings]
             retries += 1
 

@@ -13,6 +13,9 @@ VREFP  vrefp_s 0 {vrefp}
 VREFN  vrefn_s 0 {vrefn}
 RREFP  vrefp_s vrefp 50
 RREFN  vrefn_s vrefn 50
+* reference nets across the macro
+XWRP   vrefp   0 cparasitic c=300f
+XWRN   vrefn   0 cparasitic c=300f
 VPD    pd      0 0
 VRDY   rdy_s   0 {vddd}
 RRDY   rdy_s   rdy 50

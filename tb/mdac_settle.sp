@@ -26,6 +26,11 @@ RRN   vrnsrc vrefn  50
 VCMS  vcmsrc 0      {vcm}
 RCM   vcmsrc vcm    50
 
+* reference and common-mode nets across the macro
+XWRP  vrefp  0      cparasitic c=300f
+XWRN  vrefn  0      cparasitic c=300f
+XWCM  vcm    0      cparasitic c=300f
+
 XBIAS vdda 0 pd vdda ib2 vdda vcmi rdy bias
 
 * ---------------------------------------------------------------------------
