@@ -263,3 +263,14 @@ With 250 ns phases, the r = -1 point of the full-swing gain bench had not
 settled at slow_cold and gave a false 65.9 to 69.3 dB. The bench's phases are
 500 ns, and its small step for the unity-gain frequency sits 300 ns into the
 amplification, clear of the start-up transient.
+
+## 35. Comparators keep an old decision at fast_hot in the converter
+
+At fast_hot some SUBADC1 comparators kept the decision of the previous strobe
+when the input moved from near +1 to near -1 of full scale (T1 read 001f
+where 0000 was right, a code 267 LSB off), and flash thermometer words came
+with bubbles. The SHA output was settled at the strobe. The comparators whose
+input devices sit far above threshold (gates near 0.87 V at 1.32 V) fail to
+overwrite the set/reset latch. Buffering the latch outputs from the T lines
+changed the error but did not remove it, so it was not kept. Open: the
+comparator is to be redesigned.
