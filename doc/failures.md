@@ -274,3 +274,13 @@ input devices sit far above threshold (gates near 0.87 V at 1.32 V) fail to
 overwrite the set/reset latch. Buffering the latch outputs from the T lines
 changed the error but did not remove it, so it was not kept. Open: the
 comparator is to be redesigned.
+
+## 36. Fast settings stop at some edges of the final circuit
+
+With the final cells the fast settings still stop on 'timestep too small'
+now and then: at typical in one of the two adc runs, and at slow_cold in the
+wake-up run released at CLK high, 2.74 ns after the CLK rise at 2.125 us
+('cause unrecorded', as in section 23). The converter benches run such a
+deck once more at the steady settings (trtol 1), which ran through in each
+case, and print the count as retries. A retry costs the stopped attempt's CPU
+on top, so the cause is still worth isolating.
