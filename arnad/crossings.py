@@ -23,6 +23,8 @@ CROSSINGS = {
 # the over-range inputs (DR-9), both at slow_cold
 SINGLE = {"sha_hd3": ("slow_cold",), "overrange": ("slow_cold",)}
 OUTPUT = ROOT / "doc" / "crossings.md"
+# benches side by side; the over-range bench runs two decks of its own
+WORKERS = 3
 
 
 def run_bench(bench):
@@ -58,7 +60,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     benches = BENCHES + tuple(SINGLE)
-    with ThreadPoolExecutor(max_workers=len(benches)) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(run_bench, benches))
 
     lines = [

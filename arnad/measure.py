@@ -129,7 +129,7 @@ def settled_code(record, after_ns, count=4):
         )
     last = codes[-count:]
     if np.ptp(last) > 1:
-        raise MeasurementError(f"the last codes {list(last)} have not settled")
+        raise MeasurementError(f"the last codes {[int(code) for code in last]} have not settled")
     return int(np.median(last))
 
 

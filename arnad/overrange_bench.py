@@ -53,7 +53,7 @@ def judge(record, sign):
     clip_errors = int(np.count_nonzero(over != FULL_CODES[sign]))
     settled = np.median(after[1:])
     if np.ptp(after[1:]) > 1:
-        raise MeasurementError(f"the in-range codes {list(after[1:])} have not settled")
+        raise MeasurementError(f"the in-range codes {[int(code) for code in after[1:]]} have not settled")
     return clip_errors, abs(int(after[0]) - settled)
 
 

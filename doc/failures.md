@@ -193,7 +193,13 @@ with two mismatch samples gave 12 and 22 wrong decisions. The input pairs,
 with their sources at VSS and gates near VCM, gain little before the
 minimum-length latch devices regenerate, so the latch and clock-switch
 mismatch sets the offset. Without mismatch the outer thresholds also land
-about 2.5 % short of nominal from the pairs' nonlinearity.
+about 2.5 % short of nominal from the pairs' nonlinearity. Two redesigns were
+tried and not kept: a dynamic two-stage cell with PMOS pairs on source clock
+switches reached 3.9 mV rms at slow_cold but kicked the ladder taps by 40 mV
+(4 mV before), so T9 misread; a static preamplifier with one NMOS and one PMOS
+half per pair kept both devices on at every threshold but found no operating
+point in the comparator banks and loaded each input with about 42 fF. Open:
+the comparator is to be redesigned.
 
 ## 26. Comparators repeat their last decision at a 40 ns strobe period
 

@@ -33,8 +33,17 @@ The stop at fast_hot with trtol held at 1 comes from the encoder's input bridges
 
 ## 3. The adc record at both settings
 
-`make settings-check` runs the adc bench at typical once at the tight and once at the fast settings, and `arnad/compare_settings.py` compares every comparator decision of the 32-code record (the thermometer buses at each CLK rise from three periods before the first code of the window) and the SNDR, which must move by less than 0.3 dB. Its results are recorded in section 4 with the run that made them.
+`make settings-check` runs the adc bench at typical once at the tight and once at the fast settings, and `arnad/compare_settings.py` compares every comparator decision of the 32-code record (the thermometer buses at each CLK rise from three periods before the first code of the window) and the SNDR, which must move by less than 0.3 dB. The target was not run as a whole in one go. Its two halves were run on the same circuit (the cells, levels and encoder of commit 4daad2d, schematic), and the comparison script was run on their folders:
+
+| Record | Command | SNDR | CPU s |
+|---|---|---|---|
+| tight | `ARNAD_SETTINGS=tight signoff sim signoff/arnad.toml adc --corner typ --out build/settings_tight` | 64.859 dB | 6,415 (324 per us) |
+| fast | `signoff sim signoff/arnad.toml adc --corner typ --out build/adc_typ` | 64.859 dB | 4,178 (211 per us, one retry) |
+
+Of the 1,548 comparator decisions compared, 9 differ, all at one CLK edge of the second run (9.625 us): SUBADC1 read code 1 at the tight settings and 2 at the fast ones for a sample that sat on its threshold, and SUBADC2 read 11 and 3, so both records give the same output code through the stage's redundancy. Every one of the 32 codes is the same, and the SNDR moves by 0.000 dB. In the fast record the first run stopped at the fast settings and ran again at the steady ones (section 1), so its decisions compare the tight with the steady settings, and those of the second run the tight with the fast ones.
 
 ## 4. Records
 
-The first adc run at the fast settings (`signoff sim signoff/arnad.toml adc --corner typ`, commit 0c4d639 with the reference-net wire loads of 14aeb76, schematic) gave 60.59 dB SNDR, 63.22 dB SFDR and 3.20 mW in 2,008 CPU s for two runs of 9.885 us, 101.6 CPU s per microsecond. The landed circuit had given 60.6 dB SNDR and 63.2 dB SFDR at the tight settings in four runs of 8 codes.
+The first adc run at the fast settings (`signoff sim signoff/arnad.toml adc --corner typ`, commit 0c4d639 with the reference-net wire loads of 14aeb76, schematic) gave 60.59 dB SNDR, 63.22 dB SFDR and 3.20 mW in 2,008 CPU s for two runs of 9.885 us, 101.6 CPU s per microsecond. The landed circuit had given 60.6 dB SNDR and 63.2 dB SFDR at the tight settings in four runs of 8 codes. The same deck with the reworked OTA, power-down levels and wire loads (the fast record of section 3) gave 64.86 dB SNDR, 71.34 dB SFDR and 3.39 mW.
+
+At slow_cold the fast settings stopped at 2.128 us (2.74 ns after a CLK rise) in one adc run and in the wake-up run released at CLK high, and the steady settings then stopped at 0.455 us and 0.482 us, near the bias's RDY (doc/failures.md, section 36). These benches have no figure at slow_cold yet.
