@@ -72,8 +72,8 @@ limit of the specification, moderate ones would have eroded a margin.
      - moderate
      - Short top-plate switches (possible with VCMI), PxE lead set from their
        turn-off at slow_cold.
-     - SHA third harmonic at slow_cold in the crossings run (not built yet,
-       listed in signoff/pending)
+     - SHA third harmonic at slow_cold through 200 ohm in the crossings run
+       (``sha_hd3``, doc/crossings.md)
    * - DR-8
      - VALID ignores power-down and stays high over stale codes.
      - moderate
@@ -88,8 +88,9 @@ limit of the specification, moderate ones would have eroded a margin.
      - Swing of +/-0.3 V per side at slow_cold with gain and settling held at
        r = +/-1; the model clips at the measured swing; over-range inputs of
        +/-1.1 of full scale give 0 and 1023.
-     - ``mdac_settle`` steps to r = +/-1 at every corner; over-range DC case
-       in the crossings run (not built yet, listed)
+     - ``mdac_settle`` steps to r = +/-1 at every corner; over-range DC
+       inputs at +/-1.1 of full scale in the crossings run (``overrange``,
+       doc/crossings.md)
    * - DR-10
      - The feedback factor assumed 150 fF of OTA input capacitance.
      - moderate
@@ -100,8 +101,8 @@ limit of the specification, moderate ones would have eroded a margin.
      - moderate
      - DNL budget taken from the model's Monte Carlo, comparator offset held
        to sigma 4 mV at slow_cold.
-     - ``mismatch`` (mismatch_yield) and a comparator offset run (not built
-       yet, listed)
+     - ``mismatch`` (mismatch_yield) and ``cmp_offset``
+       (comparator_offset), both listed as unmet
    * - DR-12
      - The OTA gain target equalled the limit, which is judged extracted.
      - moderate

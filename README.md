@@ -78,6 +78,13 @@ on 'timestep too small' at both simulator settings. Both are described in
 about 3.7 % above nominal at typical (a -1 dBFS sine spans 473 codes of
 amplitude instead of 456), which costs no SNDR.
 
+The crossings of the ranges were run once outside CI with `make crossings`,
+whose record is `doc/crossings.md`: 45 of 55 rows are met there, the SHA's
+third harmonic at slow_cold through 200 ohm is -102.8 dBc, and DC inputs at
++/-1.1 of full scale give 1023 and 0 and recover within 1 LSB. The misses (the
+OTA at ff, 1.08 V and 85 C, the CMFB margin at ss with fast passives, the
+residue's static error and the outer flash thresholds) are listed.
+
 The spectrum below is that of an earlier circuit's 32 codes at typical
 (schematic, `signoff sim signoff/arnad.toml adc --corner typ` with the landed
 cells), written by `make adc` with `arnad/plot_spectrum.py`; it has not been
