@@ -136,7 +136,7 @@ The table below lists where each part of the design is kept.
 | `signoff/` | sign-off configurations (arnad, mdac1), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review record, design failures, simulation settings, crossings |
+| `doc/` | design review record, design failures, attempt records, simulation settings, crossings |
 
 ## 5. Use
 
