@@ -44,10 +44,14 @@ BREAKPOINT_STEP_NS = 0.5
 # XSPICE holds trtol at 1 in a deck with the encoder's bridges; xtrtol sets it
 # again. A run that stops on 'timestep too small' is run once more at the
 # steady settings, whose trtol of 1 stopped at other edges in the trials.
+# Every setting factors with KLU. With Sparse 1.3 the slow_cold decks stopped
+# ('cause unrecorded', or trouble at VREFP) while RDY rose or just after a
+# CLK edge, at reltol 1e-4 as well; KLU ran the same decks through.
+SOLVER = ".options klu"
 SETTINGS = {
-    "tight": {"options": "", "xtrtol": None, "breakpoints": False},
-    "fast": {"options": ".options reltol=1e-3", "xtrtol": 3, "breakpoints": True},
-    "steady": {"options": ".options reltol=1e-3", "xtrtol": None, "breakpoints": True},
+    "tight": {"options": SOLVER, "xtrtol": None, "breakpoints": False},
+    "fast": {"options": f"{SOLVER}\n.options reltol=1e-3", "xtrtol": 3, "breakpoints": True},
+    "steady": {"options": f"{SOLVER}\n.options reltol=1e-3", "xtrtol": None, "breakpoints": True},
 }
 FALLBACK = {"fast": "steady"}
 

@@ -33,10 +33,12 @@ SAMPLE_NS = 200.0
 RESIDUE_NS = 250.5 + 233.0
 MAX_STEP_NS = 100.0
 # With their reference nets wire-loaded the MDACs run at the relaxed
-# tolerance. The banks stay at the header's: at 1e-3 their kickback stopped
-# the run at vrefp.
-MDAC_OPTIONS = ["option reltol=1e-3"]
-BANK_OPTIONS = []
+# tolerance. The banks stay at the header's, because at 1e-3 the searched
+# thresholds moved by tens of millivolts. Both decks factor with KLU: Sparse
+# 1.3 stopped some samples on 'timestep too small' at vrefp, and KLU gave the
+# same waveforms within 10 nV for a fifth less CPU in the MDAC deck.
+MDAC_OPTIONS = ["option klu", "option reltol=1e-3"]
+BANK_OPTIONS = ["option klu"]
 BANK_MAX_STEP_NS = 25.0
 
 

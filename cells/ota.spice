@@ -50,6 +50,14 @@ XM9B  OUTN  X1B   VDDI VDDI sg13_lv_pmos w=28u  l=0.3u  ng=4
 XM11A OUTP  IBIAS VSS  VSS  sg13_lv_nmos w=30u  l=1u    ng=6
 XM11B OUTN  IBIAS VSS  VSS  sg13_lv_nmos w=30u  l=1u    ng=6
 
+* ---------------------------------------------------------------- stage-1 reset
+* X1A and X1B are shorted while the outputs are, in the sense phase. Without
+* it the outputs' short pulls X1 through Cc by 0.4 V against the last
+* residue, the input pair's drains follow by 13 mV, and the gate charge that
+* this moves onto the summing nodes left 0.6 % of the last residue in the next.
+XX1N  X1A   S     X1B  VSS  sg13_lv_nmos w=1u   l=0.13u
+XX1P  X1A   SB    X1B  VDDA sg13_lv_pmos w=2u   l=0.13u
+
 * ---------------------------------------------------------------- compensation
 * 3 pF for noise; 1.5 kOhm is twice 1/gm2, so the zero sits in the left half
 * plane near the loop crossover and lifts the margin at the SHA feedback factor

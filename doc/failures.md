@@ -290,3 +290,33 @@ wake-up run released at CLK high, 2.74 ns after the CLK rise at 2.125 us
 deck once more at the steady settings (trtol 1), which ran through in each
 case, and print the count as retries. A retry costs the stopped attempt's CPU
 on top, so the cause is still worth isolating.
+
+## 37. Sparse 1.3 stops the slow_cold converter decks
+
+At slow_cold one of the two adc runs stopped on 'timestep too small' at both
+settings: the fast ones 2.75 ns after the CLK rise at 2.125 us, the steady
+ones at 455 ns while RDY rose through mid-rail ('cause unrecorded'). No node
+snapped there. A copy of the steady deck without the encoder stopped at the
+same time with trouble at VREFP, as did copies at reltol 1e-4 and with a
+1 Tohm shunt on every node, so neither the bridges nor the tolerance caused
+it. The same deck factored with KLU ran through, and so did the fast deck past
+2.6 us. Every converter setting and both mismatch decks now select KLU
+(`.options klu`). KLU also gave the same MDAC residues within 10 nV and the
+same bank thresholds to the digit, for about a fifth less CPU in the MDAC
+deck. .noise still needs Sparse.
+
+## 38. The OTA's first stage remembers the last residue
+
+The settled residue was 0.6 % short at r = +/-1 at every corner (0.37 to
+0.40 LSB against 0.25), and the OTA's loop gain explained only a fifth of it.
+Integrating the current into the OTA's inputs over an amplification showed
+0.5 to 0.8 fC of differential charge leaving the summing nodes. While the
+stage samples, its OTA runs open loop with the outputs shorted, and the short
+pulls the first-stage outputs X1A and X1B through the 3 pF Miller capacitors
+by about 0.4 V against the last residue. The input pair's drains follow by
+13 mV, so the pair's gate charge at the moment the top plates open depends
+on the last residue and moves onto the summing nodes once the loop closes.
+In the converter this leaves 0.6 % of one residue in the next. A switch pair
+now shorts X1A to X1B in the OTA's sense phase, as the outputs are shorted.
+At typical the static error fell to 0.12 LSB, the remainder being the OTA's
+finite loop gain, and the settling error from 0.0029 % to 0.0016 %.

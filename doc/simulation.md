@@ -10,6 +10,8 @@ The whole converter is about 1,900 PSP transistors with the encoder in Icarus th
 | fast | 1e-3 | 3 (xtrtol) | every 0.5 ns over the 16 ns after each CLK edge |
 | steady | 1e-3 | 1 (held by XSPICE) | as fast |
 
+Every setting factors the matrix with KLU (`.options klu`). With Sparse 1.3, which ngspice selects by default here, the slow_cold decks stopped at both settings while RDY rose or just after a CLK edge, with no snapping node there (doc/failures.md, section 37). The trials and the comparison of sections 2 and 3 were run with Sparse 1.3.
+
 The breakpoints come from a bench-only PWL source on a node of its own. The 16 ns window is twice the slowest delay of the clock generator (a 5.8 ns lead of Px behind PxE and 2.9 ns of non-overlap at slow_cold), so it covers every corner without depending on one corner's timing. The gear method and the kit's models are as in every other bench.
 
 ## 2. Trials
