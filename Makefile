@@ -21,11 +21,11 @@ build/.setup: requirements.txt
 	touch $@
 
 # ---------------------------------------------------------------------------
-# Encoder for d_cosim
+# Encoder replay for the converter benches
 # ---------------------------------------------------------------------------
-rtl: build/rtl/encoder_cosim.vvp
+rtl: build/rtl/encoder_replay.vvp
 
-build/rtl/encoder_cosim.vvp: rtl/encoder.sv tb/encoder_cosim.sv
+build/rtl/encoder_replay.vvp: rtl/encoder.sv tb/encoder_replay.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -2,8 +2,12 @@
 # converter.py: whole-converter decks for the command benches
 # ===========================================================================
 import os
+import resource
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from arnad.encoder_model import WAKE_CYCLES
 from arnad.spice import ROOT, BenchError, corner_environment, run_ngspice, write_spiceinit
@@ -13,6 +17,16 @@ PERIOD = 1.0 / CLOCK_HZ
 PERIOD_NS = PERIOD * 1e9
 RESET_NS = 100.0
 LEVELS = ("cells/mdac1", "top/sha", "top/subadc", "top/flash", "top/adc_core")
+
+# encoder inputs, in the replay's line order
+LOGIC_LINES = (
+    ["clk", "rst_src", "pd"]
+    + [f"t1_{bit}" for bit in range(1, 15)]
+    + [f"t2_{bit}" for bit in range(1, 15)]
+    + [f"t3_{bit}" for bit in range(1, 16)]
+)
+LOGIC_THRESHOLD = 0.55
+LINE_RECORD = "lines.txt"
 DEFAULTS = {
     "fin": 0.0,
     "amplitude": 0.0,
@@ -41,17 +55,16 @@ CLK_FALL_NS = 0.75 * PERIOD_NS
 SWITCHING_WINDOW_NS = 16.0
 BREAKPOINT_STEP_NS = 0.5
 
-# XSPICE holds trtol at 1 in a deck with the encoder's bridges; xtrtol sets it
-# again. A run that stops on 'timestep too small' is run once more at the
-# steady settings, whose trtol of 1 stopped at other edges in the trials.
-# Every setting factors with KLU. With Sparse 1.3 the slow_cold decks stopped
-# ('cause unrecorded', or trouble at VREFP) while RDY rose or just after a
-# CLK edge, at reltol 1e-4 as well; KLU ran the same decks through.
+# A run that stops on 'timestep too small' is run once more at the steady
+# settings, whose trtol of 1 stopped at other edges in the trials. Every
+# setting factors with KLU. With Sparse 1.3 the slow_cold decks stopped
+# ('cause unrecorded', or trouble at VREFP) while RDY rose, at reltol 1e-4 as
+# well; KLU ran the same decks through.
 SOLVER = ".options klu"
 SETTINGS = {
-    "tight": {"options": SOLVER, "xtrtol": None, "breakpoints": False},
-    "fast": {"options": f"{SOLVER}\n.options reltol=1e-3", "xtrtol": 3, "breakpoints": True},
-    "steady": {"options": f"{SOLVER}\n.options reltol=1e-3", "xtrtol": None, "breakpoints": True},
+    "tight": {"options": f"{SOLVER}\n.options trtol=1", "breakpoints": False},
+    "fast": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=3", "breakpoints": True},
+    "steady": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=1", "breakpoints": True},
 }
 FALLBACK = {"fast": "steady"}
 
@@ -98,22 +111,22 @@ def deck_text(title, header, netlist, params, stop, control, settings="fast"):
     values = dict(DEFAULTS, period=PERIOD, **params)
     param_line = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     includes = "\n".join(f".include {ROOT}/{level}.spice" for level in LEVELS)
-    vvp = ROOT / "build" / "rtl" / "encoder_cosim.vvp"
-    if not vvp.exists():
-        raise BenchError(f"{vvp} is missing: run 'make rtl' first")
     breaks = breakpoint_source(stop * 1e9) if chosen["breakpoints"] else ""
+    lines = " ".join(f"v({line})" for line in LOGIC_LINES)
     return f"""{title}
 .include {header}
 .include {netlist}
 {includes}
 {chosen["options"]}
 .param {param_line}
-.model encoder_model d_cosim simulation="ivlng" sim_args=["{vvp}"]
 .include {ROOT}/tb/converter.inc
 {breaks}
 .control
-save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch
+save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch {lines}
 tran 5n {stop:.6e}
+set wr_singlescale
+set wr_vecnames
+wrdata {LINE_RECORD} {lines}
 {control}
 .endc
 .end
@@ -125,14 +138,69 @@ def prepare(name, title, params, stop, control="", settings="fast"):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    xtrtol = SETTINGS[settings]["xtrtol"]
-    if xtrtol:
-        with open(folder / ".spiceinit", "a") as init:
-            init.write(f"set xtrtol={xtrtol}\n")
     deck = deck_text(title, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params, stop,
                      control, settings)
     (folder / f"{name}.sp").write_text(deck)
     return folder
+
+
+# ---------------------------------------------------------------------------
+# Encoder
+# ---------------------------------------------------------------------------
+# The encoder runs in Icarus on the logic lines of the finished run, crossed
+# at one threshold as a bridge would. In the deck, d_cosim's event handling
+# stopped the slow_cold runs 2.7 ns after a CLK rise ('cause unrecorded'),
+# where the same deck without the encoder ran through. The encoder drives
+# nothing analog, so the replay gives it the same inputs at the same times.
+def line_events(waves, threshold=LOGIC_THRESHOLD):
+    """(time_ns, line, level) for the start level and every crossing."""
+    time = waves["time"]
+    events = []
+    for index, line in enumerate(LOGIC_LINES):
+        volts = waves[f"v({line})"]
+        high = volts > threshold
+        events.append((0.0, index, int(high[0])))
+        for k in np.flatnonzero(high[1:] != high[:-1]):
+            t0, t1, v0, v1 = time[k], time[k + 1], volts[k], volts[k + 1]
+            crossing = t0 + (threshold - v0) / (v1 - v0) * (t1 - t0)
+            events.append((crossing * 1e9, index, int(high[k + 1])))
+    return sorted(events)
+
+
+def replay_encoder(folder):
+    """Runs the encoder on the run's logic lines; it writes codes.txt."""
+    binary = ROOT / "build" / "rtl" / "encoder_replay.vvp"
+    if not binary.exists():
+        raise BenchError(f"{binary} is missing: run 'make rtl' first")
+    waves = read_line_record(Path(folder) / LINE_RECORD)
+    with open(Path(folder) / "events.txt", "w") as handle:
+        for time_ns, index, level in line_events(waves):
+            handle.write(f"{time_ns:.4f} {index} {level}\n")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["vvp", "-n", str(binary), "+events=events.txt"], cwd=folder,
+                            capture_output=True, text=True)
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+    (Path(folder) / "encoder.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"the encoder replay failed; see {Path(folder) / 'encoder.log'}")
+    return cpu
+
+
+def read_line_record(path):
+    try:
+        with open(path) as handle:
+            names = [name.lower() for name in handle.readline().split()]
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable line record {path}: {error}") from error
+    wanted = ["time"] + [f"v({line})" for line in LOGIC_LINES]
+    missing = [name for name in wanted if name not in names]
+    if missing or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: lines missing or rows short ({', '.join(missing) or 'rows'})")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a line holds a value that is not a number")
+    return {name: data[:, i] for i, name in enumerate(names)}
 
 
 def run_with_fallback(name, run, settings):
@@ -145,7 +213,7 @@ def run_with_fallback(name, run, settings):
     while True:
         folder = prepare(name, *run, settings=settings)
         try:
-            return folder, cpu + run_ngspice(folder, f"{name}.sp"), retries
+            cpu += run_ngspice(folder, f"{name}.sp")
         except BenchError as error:
             cpu += error.cpu
             if "timestep too small" not in str(error).lower() or settings not in FALLBACK:
@@ -154,6 +222,8 @@ def run_with_fallback(name, run, settings):
             (folder / "ngspice.log").rename(folder / f"ngspice.{settings}.log")
             settings = FALLBACK[settings]
             retries += 1
+            continue
+        return folder, cpu + replay_encoder(folder), retries
 
 
 def run_converters(runs, settings=None):

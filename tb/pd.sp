@@ -9,7 +9,6 @@ Arnad power-down current with the clock running
 .include top/adc_core.spice
 .param period=500n fin=937.5k amplitude=0.4456 phase=17 xdc=0
 .param pd_on=1 pd_fall_ns=1e6 rst_ns=100 xstep=0 step_ns=1e6
-.model encoder_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/encoder_cosim.vvp"]
 .include tb/converter.inc
 
 .control

@@ -320,3 +320,19 @@ In the converter this leaves 0.6 % of one residue in the next. A switch pair
 now shorts X1A to X1B in the OTA's sense phase, as the outputs are shorted.
 At typical the static error fell to 0.12 LSB, the remainder being the OTA's
 finite loop gain, and the settling error from 0.0029 % to 0.0016 %.
+
+## 39. d_cosim stops the slow_cold decks after a CLK rise
+
+With KLU the slow_cold adc run still stopped at the fast settings, now
+2.68 ns after the CLK rise at 8.875 us ('cause unrecorded'), and ran again at
+the steady ones, which doubled its CPU. The same deck without the encoder ran
+through to 8.95 us at the fast settings in 1,031 CPU s. Holding the
+thermometer lines in a bench-only sample-and-hold, so that the bridges saw
+them change only 100 ns after each edge, moved the stop to 1.628 us, again
+2.7 ns after a CLK rise, so the stop comes from the event handling of the
+XSPICE instances themselves. The encoder drives nothing analog, so the
+converter decks no longer hold it. The bench writes the CLK, reset, PD and
+thermometer lines of the finished run, and tb/encoder_replay.sv, which
+replaces tb/encoder_cosim.sv, runs the encoder in Icarus on their crossings
+of 0.55 V. On the first 2.6 us of a slow_cold run the replay gave the same
+five codes and the same decisions at every CLK rise as d_cosim had.
