@@ -305,6 +305,14 @@ it. The same deck factored with KLU ran through, and so did the fast deck past
 same bank thresholds to the digit, for about a fifth less CPU in the MDAC
 deck. .noise still needs Sparse.
 
+KLU alone did not hold. With the encoder out of the deck (section 39) and the
+new OTA, the fast run of the other phase stopped at 454 ns, again with trouble
+at VREFP as RDY rose, while the same deck cut to 0.6 us ran through. The
+default step limit is a fiftieth of the run, about 200 ns, and the long step
+that reached RDY's rise was the one that failed. The fast and steady settings
+now hold the step to 10 ns outside the clock-edge windows, and that deck then
+ran past RDY's rise.
+
 ## 38. The OTA's first stage remembers the last residue
 
 The settled residue was 0.6 % short at r = +/-1 at every corner (0.37 to
