@@ -72,7 +72,10 @@ SETTINGS = {
     "steady": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=1", "breakpoints": True,
                "max_step": " 0 10n"},
 }
-FALLBACK = {"fast": "steady"}
+# At slow_cold either of the relaxed settings can still stop with trouble at
+# VREFP, at an edge that moves with the run's own step history, so the tight
+# settings are the last resort.
+FALLBACK = {"fast": "steady", "steady": "tight"}
 
 
 def settings_name():
