@@ -342,9 +342,10 @@ the steady ones, which doubled its CPU. The same deck without the encoder ran
 through to 8.95 us at the fast settings in 1,031 CPU s. Holding the
 thermometer lines in a bench-only sample-and-hold, so that the bridges saw
 them change only 100 ns after each edge, moved the stop to 1.628 us, again
-2.7 ns after a CLK rise, so the stop comes from the event handling of the
-XSPICE instances themselves. The encoder drives nothing analog, so the
-converter decks no longer hold it. The bench writes the CLK, reset, PD and
+2.7 ns after a CLK rise, so on that deck the stop came with the XSPICE
+instances. (The other phase's deck later stopped near the same edge without
+them, with trouble at VREFP, section 37.) The encoder drives nothing analog,
+so the converter decks no longer hold it. The bench writes the CLK, reset, PD and
 thermometer lines of the finished run, and tb/encoder_replay.sv, which
 replaces tb/encoder_cosim.sv, runs the encoder in Icarus on their crossings
 of 0.55 V. On the first 2.6 us of a slow_cold run the replay gave the same
