@@ -302,157 +302,4 @@ XCN6 SUMN BN6 cap_cmim w=10u l=10u
 XCN7 SUMN BN7 cap_cmim w=10u l=10u
 XCN8 SUMN BN8 cap_cmim w=10u l=10u
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-* signal nodes between the two capacitor arrays
-XWSP   SUMP  VSS cparasitic c=20f
-XWSN   SUMN  VSS cparasitic c=20f
-XWOP   OUTP  VSS cparasitic c=20f
-XWON   OUTN  VSS cparasitic c=20f
-
-* phase lines crossing the block, about 200 um each
-XWPS   PS    VSS cparasitic c=20f
-XWPE   PSE   VSS cparasitic c=20f
-XWPA   PA    VSS cparasitic c=20f
-
-* lines along the whole array: power-down to every driver, the decode enable
-* and the input switches of all sixteen capacitors
-XWPD   PDB   VSS cparasitic c=10f
-XWAD   PAD   VSS cparasitic c=10f
-XWSN1  SMPN  VSS cparasitic c=10f
-XWSP1  SMPP  VSS cparasitic c=10f
-
-* buffer outputs beside their drivers
-XWSB   PSB   VSS cparasitic c=2f
-XWSD   PSD   VSS cparasitic c=2f
-XWEB   PSEB  VSS cparasitic c=2f
-XWAB   PAB   VSS cparasitic c=2f
-
-* switch-driver lines to both halves
-XWEN   TOPN  VSS cparasitic c=5f
-XWFN   FBN   VSS cparasitic c=5f
-XWFP   FBP   VSS cparasitic c=5f
-
-* short switch, local
-XWHN   SHTN  VSS cparasitic c=2f
-XWHP   SHTP  VSS cparasitic c=2f
-
-* code lines from the sub-ADC bank
-XWT14  T14   VSS cparasitic c=5f
-XWT13  T13   VSS cparasitic c=5f
-XWT12  T12   VSS cparasitic c=5f
-XWT11  T11   VSS cparasitic c=5f
-XWT10  T10   VSS cparasitic c=5f
-XWT9   T9    VSS cparasitic c=5f
-XWT8   T8    VSS cparasitic c=5f
-XWT7   T7    VSS cparasitic c=5f
-XWT6   T6    VSS cparasitic c=5f
-XWT5   T5    VSS cparasitic c=5f
-XWT4   T4    VSS cparasitic c=5f
-XWT3   T3    VSS cparasitic c=5f
-XWT2   T2    VSS cparasitic c=5f
-XWT1   T1    VSS cparasitic c=5f
-
-* code inverters and decode gates, local
-XWB14  T14B  VSS cparasitic c=1f
-XWB13  T13B  VSS cparasitic c=1f
-XWB12  T12B  VSS cparasitic c=1f
-XWB11  T11B  VSS cparasitic c=1f
-XWB10  T10B  VSS cparasitic c=1f
-XWB9   T9B   VSS cparasitic c=1f
-XWB8   T8B   VSS cparasitic c=1f
-XWB7   T7B   VSS cparasitic c=1f
-XWB6   T6B   VSS cparasitic c=1f
-XWB5   T5B   VSS cparasitic c=1f
-XWB4   T4B   VSS cparasitic c=1f
-XWB3   T3B   VSS cparasitic c=1f
-XWB2   T2B   VSS cparasitic c=1f
-XWB1   T1B   VSS cparasitic c=1f
-XWHX1  HX1   VSS cparasitic c=1f
-XWMX1  MX1   VSS cparasitic c=1f
-XWLX1  LX1   VSS cparasitic c=1f
-XWHY1  HY1   VSS cparasitic c=1f
-XWMY1  MY1   VSS cparasitic c=1f
-XWLY1  LY1   VSS cparasitic c=1f
-XWHX2  HX2   VSS cparasitic c=1f
-XWMX2  MX2   VSS cparasitic c=1f
-XWLX2  LX2   VSS cparasitic c=1f
-XWHY2  HY2   VSS cparasitic c=1f
-XWMY2  MY2   VSS cparasitic c=1f
-XWLY2  LY2   VSS cparasitic c=1f
-XWHX3  HX3   VSS cparasitic c=1f
-XWMX3  MX3   VSS cparasitic c=1f
-XWLX3  LX3   VSS cparasitic c=1f
-XWHY3  HY3   VSS cparasitic c=1f
-XWMY3  MY3   VSS cparasitic c=1f
-XWLY3  LY3   VSS cparasitic c=1f
-XWHX4  HX4   VSS cparasitic c=1f
-XWMX4  MX4   VSS cparasitic c=1f
-XWLX4  LX4   VSS cparasitic c=1f
-XWHY4  HY4   VSS cparasitic c=1f
-XWMY4  MY4   VSS cparasitic c=1f
-XWLY4  LY4   VSS cparasitic c=1f
-XWHX5  HX5   VSS cparasitic c=1f
-XWMX5  MX5   VSS cparasitic c=1f
-XWLX5  LX5   VSS cparasitic c=1f
-XWHY5  HY5   VSS cparasitic c=1f
-XWMY5  MY5   VSS cparasitic c=1f
-XWLY5  LY5   VSS cparasitic c=1f
-XWHX6  HX6   VSS cparasitic c=1f
-XWMX6  MX6   VSS cparasitic c=1f
-XWLX6  LX6   VSS cparasitic c=1f
-XWHY6  HY6   VSS cparasitic c=1f
-XWMY6  MY6   VSS cparasitic c=1f
-XWLY6  LY6   VSS cparasitic c=1f
-XWHX7  HX7   VSS cparasitic c=1f
-XWMX7  MX7   VSS cparasitic c=1f
-XWLX7  LX7   VSS cparasitic c=1f
-XWHY7  HY7   VSS cparasitic c=1f
-XWMY7  MY7   VSS cparasitic c=1f
-XWLY7  LY7   VSS cparasitic c=1f
-
-* reference switch lines, each to one capacitor on either side
-XWHN1  HN1   VSS cparasitic c=5f
-XWHP1  HP1   VSS cparasitic c=5f
-XWMN1  MN1   VSS cparasitic c=5f
-XWMP1  MP1   VSS cparasitic c=5f
-XWLN1  LN1   VSS cparasitic c=5f
-XWLP1  LP1   VSS cparasitic c=5f
-XWHN2  HN2   VSS cparasitic c=5f
-XWHP2  HP2   VSS cparasitic c=5f
-XWMN2  MN2   VSS cparasitic c=5f
-XWMP2  MP2   VSS cparasitic c=5f
-XWLN2  LN2   VSS cparasitic c=5f
-XWLP2  LP2   VSS cparasitic c=5f
-XWHN3  HN3   VSS cparasitic c=5f
-XWHP3  HP3   VSS cparasitic c=5f
-XWMN3  MN3   VSS cparasitic c=5f
-XWMP3  MP3   VSS cparasitic c=5f
-XWLN3  LN3   VSS cparasitic c=5f
-XWLP3  LP3   VSS cparasitic c=5f
-XWHN4  HN4   VSS cparasitic c=5f
-XWHP4  HP4   VSS cparasitic c=5f
-XWMN4  MN4   VSS cparasitic c=5f
-XWMP4  MP4   VSS cparasitic c=5f
-XWLN4  LN4   VSS cparasitic c=5f
-XWLP4  LP4   VSS cparasitic c=5f
-XWHN5  HN5   VSS cparasitic c=5f
-XWHP5  HP5   VSS cparasitic c=5f
-XWMN5  MN5   VSS cparasitic c=5f
-XWMP5  MP5   VSS cparasitic c=5f
-XWLN5  LN5   VSS cparasitic c=5f
-XWLP5  LP5   VSS cparasitic c=5f
-XWHN6  HN6   VSS cparasitic c=5f
-XWHP6  HP6   VSS cparasitic c=5f
-XWMN6  MN6   VSS cparasitic c=5f
-XWMP6  MP6   VSS cparasitic c=5f
-XWLN6  LN6   VSS cparasitic c=5f
-XWLP6  LP6   VSS cparasitic c=5f
-XWHN7  HN7   VSS cparasitic c=5f
-XWHP7  HP7   VSS cparasitic c=5f
-XWMN7  MN7   VSS cparasitic c=5f
-XWMP7  MP7   VSS cparasitic c=5f
-XWLN7  LN7   VSS cparasitic c=5f
-XWLP7  LP7   VSS cparasitic c=5f
 .ends mdac_array
