@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/arnad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl test check signoff adc settings-check crossings clean
+.PHONY: all setup rtl test check signoff adc settings-check crossings layout clean
 
 all: rtl
 
@@ -68,6 +68,15 @@ settings-check: setup rtl
 # ---------------------------------------------------------------------------
 crossings: setup rtl
 	$(PYTHON) -m arnad.crossings
+
+# ---------------------------------------------------------------------------
+# Drawn first-stage MDAC: ota, mdac_array and mdac1 in build/layout
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac1.tcl
 
 clean:
 	rm -rf build

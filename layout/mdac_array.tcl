@@ -9,6 +9,7 @@ namespace eval arr {
     variable m4 {}
     variable pins {}
     variable devcache [dict create]
+    variable cuts {}
 }
 
 # ---------------------------------------------------------------------------
@@ -29,12 +30,20 @@ proc arr::sq {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $hal
 proc arr::hwire {layer x0 x1 y width} { rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}] }
 proc arr::vwire {layer x y0 y1 width} { rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1 }
 
-# one via with 0.4 um landing pads on both metals
+# One via with 0.4 um landing pads on both metals. Cuts are painted last,
+# because metal painted over a via later would replace it.
 proc arr::via {n x y} {
+    variable cuts
     set metals {metal1 metal2 metal3 metal4 metal5}
     sq [lindex $metals [expr {$n - 1}]] $x $y 0.2
     sq [lindex $metals $n] $x $y 0.2
-    sq via$n $x $y 0.1
+    lappend cuts [list via$n $x $y 0.1]
+}
+
+proc arr::cut_all {} {
+    variable cuts
+    foreach cut $cuts { sq {*}$cut }
+    set cuts {}
 }
 
 # a stack of vias from metal `from` up to metal `to` (1..5)
@@ -44,9 +53,10 @@ proc arr::stack {from to x y} {
 
 # TopVia1 between metal5 and TopMetal1
 proc arr::topvia {x y} {
+    variable cuts
     sq metal5 $x $y 0.41
     sq metal6 $x $y 0.9
-    sq via5 $x $y 0.31
+    lappend cuts [list via5 $x $y 0.31]
 }
 
 proc arr::label {text layer x y} {
@@ -410,6 +420,7 @@ proc arr::draw {} {
     variable stubs
     variable m4
     set errors {}
+    set cuts {}
     set pins {}
     set stubs {}
     set m4 {}
@@ -427,7 +438,8 @@ proc arr::draw {} {
     set ncols   16
     set xcap0   [expr {$x0 - 7.0}]
     set xctl    [expr {$x0 + 7 * 2 * $pitch}]
-    set xend    [expr {$x0 + 16 * $pitch + 40.0}]
+    set xr3     [expr {$xcap0 + 17 * $pitch}]   ;# output short and top-plate switches
+    set xright  [expr {$xr3 + 16.0}]
 
     set cy0 2.0                                 ;# C0 bottom
     set r1  [row_geometry [expr {$cy0 + 9.0}] 0.9 1.2]
@@ -452,9 +464,9 @@ proc arr::draw {} {
     dict set drops PDB [expr {$xctl + 0.5}]
 
     # -------------------------------------------------------------- rails
-    rails $r1 1.0 [expr {$xctl + 14.0}]
-    rails $r2 1.0 [expr {$xend - 8.0}]
-    tg_rails $r3 1.0 [expr {$xend - 8.0}]
+    rails $r1 1.0 [expr {$xright - 0.3}]
+    rails $r2 1.0 [expr {$xright - 0.3}]
+    tg_rails $r3 1.0 [expr {$xright - 0.3}]
 
     # -------------------------------------------------------------- slices
     # Slice k serves capacitor pair k (columns 2k-1 and 2k): decode on the
@@ -523,7 +535,6 @@ proc arr::draw {} {
             pin C3 BN8 [expr {$xcol + 0.7}] 0 m4
         }
     }
-    set xr3 [expr {$xcap0 + 17 * $pitch}]
     tg $r3 $xr3 OUTP OUTN SHTN SHTP 4 8 0.3 5
     tg $r3 [expr {$xr3 + 6.0}] SUMP VCMI TOPN - 2 0 0.13 1
     tg $r3 [expr {$xr3 + 9.0}] SUMN VCMI TOPN - 2 0 0.13 1
@@ -561,7 +572,6 @@ proc arr::draw {} {
     set xs_n   [expr {$xr3 + 11.0}]
     set xo_p   [expr {$xr3 + 12.5}]             ;# outputs to the right edge
     set xo_n   [expr {$xr3 + 13.5}]
-    set xright [expr {$xr3 + 16.0}]
     variable geometry
     set geometry [dict create yc $yc xright $xright sump [expr {$yc + 7.5}] sumn [expr {$yc - 7.5}] \
                      outp [expr {$yc + 3.0}] outn [expr {$yc - 3.0}]]
@@ -640,6 +650,7 @@ proc arr::draw {} {
         label $net metal4 [expr {$xright - 0.3}] $yo
     }
     pin C3 VCMI [expr {$xright - 0.3}] 0 edge
+    pin C3 VCM  [expr {$xright - 0.3}] 0 edge
 
     # -------------------------------------------------------------- supplies
     # VSS and VDDD straps on metal4 at the left edge; the gated rail VDDG
@@ -650,18 +661,31 @@ proc arr::draw {} {
     foreach row [list $r2 $r3] {
         stack 1 4 6.5 [expr {[dict get $row ptop] + 0.75}]
     }
+    foreach row [list $r1 $r2 $r3] {
+        stack 1 4 [expr {$xright - 1.0}] [expr {[dict get $row yb] + 0.25}]
+    }
+    vwire metal4 [expr {$xright - 1.0}] [dict get $r1 yb] [expr {[dict get $r3 yb] + 0.5}] 1.0
+    dict set geometry vss [list [expr {$xright - 1.0}] [dict get $r1 yb]]
     vwire metal4 3.0 [dict get $r1 yb] $yd0 1.0
     via 4 3.0 $yd0
     vwire metal4 6.5 [expr {[dict get $r2 ptop] + 0.5}] [expr {[dict get $r3 ptop] + 1.0}] 1.0
     label VSS metal4 3.0 [expr {[dict get $r1 yb] + 0.5}]
     label VDDD metal4 6.5 [expr {[dict get $r2 ptop] + 1.0}]
 
-    # references and inputs enter at the left edge
+
     foreach net {VINP VINN VREFP VREFN VCM} {
         pin C3 $net 1.0 0 edge
+    }
+
+    route
+
+    # references and inputs enter at the left edge
+    foreach net {VINP VINN VREFP VREFN VCM} {
         label $net metal3 1.0 [track_y C3 [track_of C3 $net]]
     }
     label VCMI metal3 [expr {$xright - 0.3}] [track_y C3 [track_of C3 VCMI]]
+    label VCM  metal3 [expr {$xright - 0.3}] [track_y C3 [track_of C3 VCM]]
+    dict set geometry vcm [list [expr {$xright - 0.3}] [track_y C3 [track_of C3 VCM]] metal3]
 
     # code lines and phases at the bottom edge
     foreach p $pins {
@@ -672,8 +696,6 @@ proc arr::draw {} {
         }
     }
 
-    route
-
     # the header's drain is the gated rail of the decode row
     set vddg_pin [lsearch -inline -index 1 $pins VDDG]
     set xg [lindex $vddg_pin 2]
@@ -681,6 +703,7 @@ proc arr::draw {} {
     vwire metal2 $xg $yg [lindex $vddg_pin 3] 0.2
     via 1 $xg $yg
 
+    cut_all
     set f [open build/stubs.txt w]
     foreach st $stubs { puts $f $st }
     close $f
