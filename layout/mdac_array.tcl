@@ -623,18 +623,24 @@ proc arr::draw {} {
         }
     }
 
-    # summing lines on TopMetal1 over grounded metal5 shields
-    set xl [expr {$xcap0 - 1.0}]
+    # Summing lines on TopMetal1. Grounded metal5 shields lie under them
+    # wherever a wire passes below, the same places under both lines; a
+    # continuous shield would add some 40 fF to each summing node.
+    set crossings [list $xs_p $xs_n $xo_p $xo_n]
+    for {set c 1} {$c <= 16} {incr c} { lappend crossings [expr {$xcap0 + $c * $pitch - 6.3}] }
     foreach sign {1 -1} xdown [list $xs_p $xs_n] net {SUMP SUMN} {
         set ys [expr {$yc + $sign * 7.5}]
         rect metal6 [expr {$xcap0 + $pitch - 1.0}] [expr {$ys - 1.0}] $xright [expr {$ys + 1.0}]
-        rect metal5 $xl [expr {$ys - 1.0}] [expr {$xdown - 1.5}] [expr {$ys + 1.0}]
-        rect metal5 [expr {$xdown + 1.5}] [expr {$ys - 1.0}] $xright [expr {$ys + 1.0}]
+        foreach x $crossings {
+            if {$x != $xdown} { rect metal5 [expr {$x - 1.25}] [expr {$ys - 1.0}] [expr {$x + 1.25}] [expr {$ys + 1.0}] }
+        }
         topvia $xdown $ys
         via 4 $xdown $ys
+        # both drops reach the upper line, so the two nodes carry equal wire
         set yt [track_y C3 [track_of C3 $net]]
-        vwire metal4 $xdown $yt $ys 0.5
-        lappend m4 [list $net $xdown $yt $ys]
+        set ytop [expr {$yc + 7.5}]
+        vwire metal4 $xdown $yt $ytop 0.5
+        lappend m4 [list $net $xdown $yt $ytop]
         pin C3 $net $xdown 0 m4
         label $net metal6 [expr {$xright - 1.0}] $ys
     }
