@@ -57,7 +57,11 @@ proc mdac1::find {cell name} {
     select area label
     set layer [lindex [setlabel layer] 0]
     select clear
-    return [list [lindex $place 0] [lindex $place 1] $layer]
+    lassign $place x0 y0 x1 y1
+    if {$x1 - $x0 > 0.01} {
+        return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] $layer]
+    }
+    return [list $x0 $y0 $layer]
 }
 
 proc mdac1::level {layer} {
@@ -72,6 +76,19 @@ proc mdac1::stack {a b x y} {
         arr::topvia $x $y
     } elseif {$a < $b} {
         arr::stack $a $b $x $y
+    }
+}
+
+# The last leg into an OTA pin runs on the pin's own metal from a via stack
+# just outside the cell, so no other metal enters the OTA.
+proc mdac1::land {from x0 y0 x y layer} {
+    set l [level $layer]
+    stack $from $l $x0 $y0
+    set width [expr {$l == 6 ? 2.0 : 0.5}]
+    if {$y0 == $y} {
+        arr::hwire $layer $x0 $x $y $width
+    } else {
+        arr::vwire $layer $x $y0 $y $width
     }
 }
 
@@ -105,6 +122,8 @@ proc mdac1::draw {} {
     select top cell
     set ota_box [box values]
     set xo [expr {$xo - [lindex $ota_box 0]}]
+    set xedge [expr {$xright + $gap}]
+    set yedge [expr {[lindex $ota_box 1] + $yo}]
 
     cellname create mdac1
     load mdac1
@@ -133,13 +152,13 @@ proc mdac1::draw {} {
         stack $la 4 $xj $ya
         arr::vwire metal4 $xj [expr {min($ya, $yp) - 0.25}] [expr {max($ya, $yp) + 0.25}] 0.5
         stack 4 3 $xj $yp
-        arr::hwire metal3 $xj $xp $yp 0.5
-        stack 3 [level $player] $xp $yp
+        arr::hwire metal3 $xj [expr {$xedge - 1.0}] $yp 0.5
+        land 3 [expr {$xedge - 1.0}] $yp $xp $yp $player
     }
 
     # ------------------------------------------------------------ phases, power-down, common mode
     # Under both cells on metal3, rising on metal2 to the OTA's bottom pins.
-    set y -3.0
+    set y [expr {min(0.0, $yedge) - 3.0}]
     foreach {net port} {PD PD PS P2 PA P1 VCM VCM} {
         lassign [dict get $array_pins $net] xa ya layer
         lassign [dict get $ota_pins $port] xp yp player
@@ -158,8 +177,8 @@ proc mdac1::draw {} {
         arr::via 2 $xa $y
         arr::hwire metal3 $xa $xp $y 0.4
         arr::via 2 $xp $y
-        arr::vwire metal2 $xp $y $yp 0.3
-        stack 2 [level $player] $xp $yp
+        arr::vwire metal2 $xp $y [expr {$yedge - 1.5}] 0.3
+        land 2 $xp [expr {$yedge - 1.5}] $xp $yp $player
         set y [expr {$y - 1.2}]
     }
 
@@ -171,8 +190,8 @@ proc mdac1::draw {} {
     set y [expr {$y - 1.0}]
     arr::vwire metal4 $xs $y $ys 1.0
     arr::hwire metal4 [expr {$xs - 0.5}] [expr {$xp + 0.5}] $y 1.0
-    arr::vwire metal4 $xp $y $yp 1.0
-    stack 4 [level $player] $xp $yp
+    arr::vwire metal4 $xp $y [expr {$yedge - 1.5}] 1.0
+    land 4 $xp [expr {$yedge - 1.5}] $xp $yp $player
 
     arr::cut_all
 
@@ -192,17 +211,42 @@ proc mdac1::draw {} {
     }
 }
 
+# Magic writes rppd without EXTBlock (111/0), without which the kit's LVS
+# sees no resistor, so it is added over each rppd body after writing. In
+# the second GDS of a session Magic also drops the resistors' pSD, which is
+# put back as the kit's generator draws it, 0.18 um around the poly.
+proc mdac1::write {cell path} {
+    load $cell
+    gds write $path
+    set script {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+poly = layout.layer(5, 0)
+block = layout.layer(111, 0)
+implant = layout.layer(14, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        body = cell.bbox_per_layer(poly)
+        cell.shapes(block).insert(body.enlarged(int(0.2 / layout.dbu)))
+        if cell.shapes(implant).is_empty():
+            cell.shapes(implant).insert(body.enlarged(int(0.18 / layout.dbu)))
+layout.write(sys.argv[1])
+}
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec $python -c $script $path
+}
+
 if {[catch {
     mdac1::draw
     file mkdir build/layout
-    load mdac_array
-    gds write build/layout/mdac_array.gds
-    if {!$mdac1::placeholder} {
-        load ota
-        gds write build/layout/ota.gds
+    mdac1::write mdac_array build/layout/mdac_array.gds
+    if {$mdac1::placeholder} {
+        file delete build/layout/ota.gds
+    } else {
+        mdac1::write ota build/layout/ota.gds
     }
-    load mdac1
-    gds write build/layout/mdac1.gds
+    mdac1::write mdac1 build/layout/mdac1.gds
 } message]} {
     puts stderr "mdac1: $message\n$::errorInfo"
     exit 1

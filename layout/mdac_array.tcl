@@ -710,9 +710,6 @@ proc arr::draw {} {
     via 1 $xg $yg
 
     cut_all
-    set f [open build/stubs.txt w]
-    foreach st $stubs { puts $f $st }
-    close $f
     if {[llength $errors]} {
         foreach e $errors { puts stderr "mdac_array: $e" }
         error "mdac_array: [llength $errors] drawing conflicts"
