@@ -433,7 +433,7 @@ proc arr::draw {} {
 
     # -------------------------------------------------------------- plan
     set pitch   14.0            ;# capacitor column pitch
-    set rowgap  15.0            ;# capacitor row pitch
+    set rowgap  17.0            ;# capacitor row pitch
     set x0      14.0            ;# first slice
     set ncols   16
     set xcap0   [expr {$x0 - 7.0}]
@@ -459,7 +459,7 @@ proc arr::draw {} {
         C0 {T[0-9]+A|PS 0 T[0-9]+B|PSE 1 PA 2 PD 3 PAD 4 TAB[0-9]+ 5 TBB[0-9]+|PSB 6 HX[0-9]+|PAB 7 MX[0-9]+ 8 LX[0-9]+ 9} \
         C1 {TAB[0-9]+ 0 TBB[0-9]+|PAB 1 HY[0-9]+|PSEB 2 MY[0-9]+|PAD 3 LY[0-9]+|PSD 4 HX[0-9]+|PSB 5 MX[0-9]+ 6 LX[0-9]+ 7 PDB 8 PD 9} \
         C2 {HP[0-9]+|SHTP 0 LP[0-9]+|TOPN 1 MP[0-9]+|PDB 2 MN[0-9]+ 3 LN[0-9]+|SHTN 4 HN[0-9]+ 5 SMPN 6 SMPP 7 FBN 8 FBP 9} \
-        C3 {VINP 0 VINN 1 VREFP 2 VREFN 3 VCM 4 BP[0-9]+ 5 BN[0-9]+ 6 OUTP 7 OUTN 8 VCMI 9 SUMP 10 SUMN 11}]
+        C3 {VINP|SUMP 0 VINN|SUMN 1 VREFP 2 VREFN 3 VCM 4 BP[0-9]+ 5 BN[0-9]+ 6 OUTP 7 OUTN 8 VCMI 9}]
     dict set drops PD  [expr {$xctl - 2.0}]
     dict set drops PDB [expr {$xctl + 0.5}]
 
@@ -568,10 +568,11 @@ proc arr::draw {} {
     # Sixteen units in one row inside a ring of dummies. Top plates leave on
     # TopMetal1 to the summing lines above (SUMP) and below (SUMN) the row;
     # bottom plates leave into the channel on their left and drop on metal4.
-    set xs_p   [expr {$xr3 + 8.0}]              ;# SUMP to its top-plate switch
-    set xs_n   [expr {$xr3 + 11.0}]
-    set xo_p   [expr {$xr3 + 12.5}]             ;# outputs to the right edge
-    set xo_n   [expr {$xr3 + 13.5}]
+    set xo_p   [expr {$xr3 + 8.0}]              ;# outputs to the right edge
+    set xo_n   [expr {$xr3 + 9.0}]
+    set xg     [expr {$xr3 + 10.25}]            ;# grounded line between
+    set xs_p   [expr {$xr3 + 11.5}]             ;# summing nodes to their switches
+    set xs_n   [expr {$xr3 + 13.0}]
     variable geometry
     set geometry [dict create yc $yc xright $xright sump [expr {$yc + 7.5}] sumn [expr {$yc - 7.5}] \
                      outp [expr {$yc + 3.0}] outn [expr {$yc - 3.0}]]
@@ -624,37 +625,51 @@ proc arr::draw {} {
     }
 
     # Summing lines on TopMetal1. Grounded metal5 shields lie under them
-    # wherever a wire passes below, the same places under both lines; a
+    # where wires pass below, each tied to the dummy row beside it; a
     # continuous shield would add some 40 fF to each summing node.
-    set crossings [list $xs_p $xs_n $xo_p $xo_n]
-    for {set c 1} {$c <= 16} {incr c} { lappend crossings [expr {$xcap0 + $c * $pitch - 6.3}] }
+    set x17 [expr {$xcap0 + 17 * $pitch}]
     foreach sign {1 -1} xdown [list $xs_p $xs_n] net {SUMP SUMN} {
         set ys [expr {$yc + $sign * 7.5}]
+        set yplate [expr {$yc + $sign * ($rowgap - 5.6)}]
         rect metal6 [expr {$xcap0 + $pitch - 1.0}] [expr {$ys - 1.0}] $xright [expr {$ys + 1.0}]
-        foreach x $crossings {
-            if {$x != $xdown} { rect metal5 [expr {$x - 1.25}] [expr {$ys - 1.0}] [expr {$x + 1.25}] [expr {$ys + 1.0}] }
+        for {set c 1} {$c <= 16} {incr c} {
+            set x [expr {$xcap0 + $c * $pitch - 6.3}]
+            rect metal5 [expr {$x - 1.25}] [expr {$ys - 1.0}] [expr {$x + 1.25}] [expr {$ys + 1.0}]
+            rect metal5 [expr {$x + 0.75}] $ys [expr {$x + 1.25}] [expr {$yplate + $sign * 0.1}]
         }
+        # beyond the array: on both sides of the line's own via, the far
+        # piece tied round it to the corner dummy
+        rect metal5 [expr {$x17 - 1.0}] [expr {$ys - 1.0}] [expr {$xdown - 0.9}] [expr {$ys + 1.0}]
+        rect metal5 [expr {$xdown + 0.9}] [expr {$ys - 1.0}] $xright [expr {$ys + 1.0}]
+        rect metal5 [expr {$xdown + 1.0}] $ys [expr {$xdown + 2.0}] [expr {$yplate + $sign * 0.6}]
+        rect metal5 [expr {$x17 + 4.0}] $yplate [expr {$xdown + 2.0}] [expr {$yplate + $sign * 0.6}]
         topvia $xdown $ys
         via 4 $xdown $ys
-        # both drops reach the upper line, so the two nodes carry equal wire
         set yt [track_y C3 [track_of C3 $net]]
-        set ytop [expr {$yc + 7.5}]
-        vwire metal4 $xdown $yt $ytop 0.5
-        lappend m4 [list $net $xdown $yt $ytop]
+        set yend [expr {$yc + 6.0}]
+        if {$net eq "SUMP"} { set yend $ys }
+        vwire metal4 $xdown $yt $yend 0.5
+        lappend m4 [list $net $xdown $yt $yend]
         pin C3 $net $xdown 0 m4
         label $net metal6 [expr {$xright - 1.0}] $ys
     }
 
-    # outputs to the right edge, mirrored about the row centre
+    # Outputs to the right edge, mirrored about the row centre. They cross
+    # both summing drops alike, and a grounded line runs between them.
     foreach sign {1 -1} xup [list $xo_p $xo_n] net {OUTP OUTN} {
         set yo [expr {$yc + $sign * 3.0}]
         set yt [track_y C3 [track_of C3 $net]]
         vwire metal4 $xup $yt [expr {$yo + 0.25}] 0.5
-        hwire metal4 [expr {$xup - 0.25}] $xright $yo 0.5
+        via 3 $xup $yo
+        hwire metal3 [expr {$xup - 0.25}] $xright $yo 0.5
         lappend m4 [list $net $xup $yt $yo]
         pin C3 $net $xup 0 m4
-        label $net metal4 [expr {$xright - 0.3}] $yo
+        label $net metal3 [expr {$xright - 0.3}] $yo
     }
+    set yt [track_y C3 0]
+    vwire metal4 $xg $yt [expr {$yc + 7.2}] 0.3
+    via 4 $xg [expr {$yc + 7.0}]
+    lappend m4 [list VSS $xg $yt [expr {$yc + 7.2}]]
     pin C3 VCMI [expr {$xright - 0.3}] 0 edge
     pin C3 VCM  [expr {$xright - 0.3}] 0 edge
 
