@@ -84,7 +84,7 @@ proc mdac1::stack {a b x y} {
 proc mdac1::land {from x0 y0 x y layer} {
     set l [level $layer]
     stack $from $l $x0 $y0
-    set width [expr {$l == 6 ? 2.0 : 0.5}]
+    set width [expr {$l == 6 ? 2.0 : 0.3}]
     if {$y0 == $y} {
         arr::hwire $layer $x0 $x $y $width
     } else {
