@@ -122,7 +122,7 @@ proc arr::row_geometry {yb nw pw} {
                 pbot $pbot ptop $ptop top [expr {$ptop + 1.0}]]
 }
 
-proc arr::rails {row x0 x1 {well 1}} {
+proc arr::rails {row x0 x1} {
     set yb [dict get $row yb]
     set yt [dict get $row ptop]
     rect metal1 $x0 $yb $x1 [expr {$yb + 0.5}]
@@ -174,13 +174,13 @@ proc arr::gate {row x pitch cols output {below C0} {above C1} {outdir up}} {
                 if {$band eq "n"} { strip $xs $s1 $yjmp } else { strip $xs $yjmp $s0 }
                 lappend ystrips $xs
             } else {
-                dict lappend ystrips_bar "$band$net" [list $xs $s0 $s1]
+                dict lappend bars "$band$net" [list $xs $s0 $s1]
             }
         }
         incr i
     }
-    if {[info exists ystrips_bar]} {
-        dict for {key ends} $ystrips_bar {
+    if {[info exists bars]} {
+        dict for {key ends} $bars {
             set xa [lindex $ends 0 0]
             set xb [lindex $ends end 0]
             set y0 [lindex $ends 0 1]
@@ -212,7 +212,8 @@ proc arr::nor2 {row x pd a y wn wp args} {
 }
 
 # ---------------------------------------------------------------------------
-# Transmission gates: NMOS over the VSS tap, PMOS under the VDDD tap
+# Transmission gates: NMOS over the VSS tap, PMOS under the VDDD tap,
+# sharing the rails of the logic rows
 # ---------------------------------------------------------------------------
 
 proc arr::tg_geometry {yb nw pw} {
@@ -281,18 +282,6 @@ proc arr::tg {row x a b gn gp wn wp l nf {below C2} {above C3}} {
     }
     pin $above $a $x $ya up
     pin $above $b $xb $yb2 up
-}
-
-proc arr::tg_rails {row x0 x1} {
-    set yb [dict get $row yb]
-    set yt [dict get $row ptop]
-    rect metal1 $x0 $yb $x1 [expr {$yb + 0.5}]
-    rect ptap [expr {$x0 + 0.1}] [expr {$yb + 0.07}] [expr {$x1 - 0.1}] [expr {$yb + 0.43}]
-    rect ptapc [expr {$x0 + 0.2}] [expr {$yb + 0.17}] [expr {$x1 - 0.2}] [expr {$yb + 0.33}]
-    rect metal1 $x0 [expr {$yt + 0.5}] $x1 [expr {$yt + 1.0}]
-    rect nwell [expr {$x0 - 0.3}] [expr {[dict get $row pbot] - 0.45}] [expr {$x1 + 0.3}] [expr {$yt + 1.35}]
-    rect ntap [expr {$x0 + 0.1}] [expr {$yt + 0.57}] [expr {$x1 - 0.1}] [expr {$yt + 0.93}]
-    rect ntapc [expr {$x0 + 0.2}] [expr {$yt + 0.67}] [expr {$x1 - 0.2}] [expr {$yt + 0.83}]
 }
 
 # ---------------------------------------------------------------------------
@@ -435,7 +424,6 @@ proc arr::draw {} {
     set pitch   14.0            ;# capacitor column pitch
     set rowgap  17.0            ;# capacitor row pitch
     set x0      14.0            ;# first slice
-    set ncols   16
     set xcap0   [expr {$x0 - 7.0}]
     set xctl    [expr {$x0 + 7 * 2 * $pitch}]
     set xr3     [expr {$xcap0 + 17 * $pitch}]   ;# output short and top-plate switches
@@ -466,7 +454,7 @@ proc arr::draw {} {
     # -------------------------------------------------------------- rails
     rails $r1 1.0 [expr {$xright - 0.3}]
     rails $r2 1.0 [expr {$xright - 0.3}]
-    tg_rails $r3 1.0 [expr {$xright - 0.3}]
+    rails $r3 1.0 [expr {$xright - 0.3}]
 
     # -------------------------------------------------------------- slices
     # Slice k serves capacitor pair k (columns 2k-1 and 2k): decode on the
@@ -474,8 +462,6 @@ proc arr::draw {} {
     # switches of its own capacitor.
     for {set k 1} {$k <= 7} {incr k} {
         set xs [expr {$x0 + ($k - 1) * 2 * $pitch}]
-        set a  T[expr {2 * $k - 1}]
-        set b  T[expr {2 * $k}]
         set ta T[expr {2 * $k - 1}]A
         set tb T[expr {2 * $k}]B
         # decode
@@ -554,7 +540,6 @@ proc arr::draw {} {
     # power-down, header and phase drivers on the ungated rail
     set x [expr {$xctl + 2.0}]
     set x [expr {[inv   $r2 $x PD PDB 0.3 0.6 C1 C2] + 2.2}]
-    set xhead $x
     set x [expr {[inv   $r2 $x PD VDDG 0.3 1.0 C1 C2 down] + 2.2}]
     set x [expr {[nor2  $r2 $x PD  PSB  SMPN 1.0 4.0 C1 C2] + 2.2}]
     set x [expr {[nand2 $r2 $x PDB PSD  SMPP 4.0 3.0 C1 C2] + 2.2}]
@@ -596,7 +581,7 @@ proc arr::draw {} {
                 via 4 [expr {$xc - 6.3}] [expr {$y - 4.0}]
                 set ybot [track_y C3 [track_of C3 B[side_of $c]1]]
                 vwire metal4 [expr {$xc - 6.3}] $ybot [expr {$y - 4.0}] 0.5
-                lappend m4 [list B[side_of $c] [expr {$xc - 6.3}] $ybot [expr {$y - 4.0}]]
+                lappend m4 [list B[side_of $c][expr {($c + 1) / 2}] [expr {$xc - 6.3}] $ybot [expr {$y - 4.0}]]
                 continue
             }
             # dummy: both plates on VSS, top plate tied outwards
