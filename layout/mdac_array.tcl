@@ -586,6 +586,15 @@ proc arr::draw {} {
             }
             # dummy: both plates on VSS, top plate tied outwards
             getcell $unit child 0 0 parent [g $xc]um [g $y]um
+            if {$row == 1 && $c == 17} {
+                # a grounded copy of a bottom-plate wire, so the last unit
+                # has a wire in the channel on its right like every other
+                set ybot [track_y C3 [track_of C3 BN1]]
+                rect metal5 [expr {$xc - 6.6}] [expr {$y - 4.5}] [expr {$xc - 5.6}] [expr {$y - 3.5}]
+                via 4 [expr {$xc - 6.3}] [expr {$y - 4.0}]
+                vwire metal4 [expr {$xc - 6.3}] [expr {$ybot + 1.0}] [expr {$y - 4.0}] 0.5
+                lappend m4 [list VSS [expr {$xc - 6.3}] [expr {$ybot + 1.0}] [expr {$y - 4.0}]]
+            }
             if {$row == 2} {
                 rect metal6 [expr {$xc - 1.0}] [expr {$y + 4.8}] [expr {$xc + 1.0}] [expr {$y + 7.5}]
                 rect metal5 [expr {$xc - 1.0}] [expr {$y + 5.6}] [expr {$xc + 1.0}] [expr {$y + 7.5}]
