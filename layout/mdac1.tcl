@@ -135,14 +135,25 @@ proc mdac1::draw {} {
     # ------------------------------------------------------------ summing nodes and outputs
     # The array's pins leave on TopMetal1 (summing) and metal4 (outputs);
     # each jogs on metal4 in the gap and lands on metal3 at the OTA.
-    set jogs {OUTP 2.0 OUTN 3.5 SUMP 6.5 SUMN 8.0}
+    # A pair shares its jog when the OTA's pins are mirrored as planned.
     set ends {SUMP INN SUMN INP OUTP OUTP OUTN OUTN}
-    foreach {net offset} $jogs {
+    foreach {positive negative offset} {OUTP OUTN 2.5 SUMP SUMN 6.5} {
+        set spans {}
+        foreach net [list $positive $negative] {
+            set ya [lindex [dict get $array_pins $net] 1]
+            set yp [expr {[lindex [dict get $ota_pins [dict get $ends $net]] 1] + $yo}]
+            lappend spans [expr {min($ya, $yp)}] [expr {max($ya, $yp)}]
+        }
+        lassign $spans lo0 hi0 lo1 hi1
+        dict set jog $positive [expr {$xright + $offset}]
+        dict set jog $negative [expr {$xright + $offset + ($lo0 < $hi1 + 1.0 && $lo1 < $hi0 + 1.0 ? 1.5 : 0.0)}]
+    }
+    foreach net {OUTP OUTN SUMP SUMN} {
         lassign [dict get $array_pins $net] xa ya layer
         lassign [dict get $ota_pins [dict get $ends $net]] xp yp player
         set xp [expr {$xp + $xo}]
         set yp [expr {$yp + $yo}]
-        set xj [expr {$xright + $offset}]
+        set xj [dict get $jog $net]
         set la [level $layer]
         if {$la == 6} {
             arr::hwire metal6 [expr {$xright - 1.0}] [expr {$xj + 0.9}] $ya 2.0
