@@ -133,9 +133,9 @@ proc mdac1::draw {} {
     select clear
 
     # ------------------------------------------------------------ summing nodes and outputs
-    # The array's pins leave on TopMetal1 (summing) and metal4 (outputs);
-    # each jogs on metal4 in the gap and lands on metal3 at the OTA.
-    # A pair shares its jog when the OTA's pins are mirrored as planned.
+    # The array's pins leave on TopMetal1 (summing) and metal3 (outputs);
+    # each jogs on metal4 in the gap and runs on metal3 to the OTA. A pair
+    # shares its jog column when the OTA's pins are mirrored as planned.
     set ends {SUMP INN SUMN INP OUTP OUTP OUTN OUTN}
     foreach {positive negative offset} {OUTP OUTN 2.5 SUMP SUMN 6.5} {
         set spans {}
