@@ -4,13 +4,13 @@
 # Run as: magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc layout/mdac1.tcl
 
 set ::mdac1_build 1
-set here [file dirname [file normalize [info script]]]
-source [file join $here mdac_array.tcl]
 
 namespace eval mdac1 {
+    variable here [file dirname [file normalize [info script]]]
     variable gap 12.0           ;# array right edge to OTA left edge
     variable placeholder 0
 }
+source [file join $mdac1::here mdac_array.tcl]
 
 # ---------------------------------------------------------------------------
 # OTA: the drawn cell, or a placeholder with the planned pins
@@ -18,7 +18,8 @@ namespace eval mdac1 {
 
 proc mdac1::ota {} {
     variable placeholder
-    set script [file join $::here ota.tcl]
+    variable here
+    set script [file join $here ota.tcl]
     if {[file exists $script]} {
         uplevel #0 [list source $script]
         if {[lsearch [cellname list allcells] ota] < 0 && [info procs ::ota::build] ne ""} {
