@@ -85,7 +85,7 @@ proc mdac1::stack {a b x y} {
 proc mdac1::land {from x0 y0 x y layer} {
     set l [level $layer]
     stack $from $l $x0 $y0
-    set width [expr {$l == 6 ? 2.0 : 0.3}]
+    set width [expr {$l == 6 ? 2.0 : 0.2}]
     if {$y0 == $y} {
         arr::hwire $layer $x0 $x $y $width
     } else {
@@ -170,27 +170,38 @@ proc mdac1::draw {} {
 
     # ------------------------------------------------------------ phases, power-down, common mode
     # Under both cells on metal3, rising on metal2 to the OTA's bottom pins.
+    # The OTA's pins may sit at a tight pitch, so neighbours change metal
+    # at two heights in turn.
     set y [expr {min(0.0, $yedge) - 3.0}]
+    set order {}
+    foreach {net port} {PD PD PS P2 PA P1 VCM VCM} {
+        lappend order [list $net $port [expr {[lindex [dict get $ota_pins $port] 0] + $xo}]]
+    }
+    set order [lsort -real -index 2 $order]
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        dict set level_of [lindex $order $i 0] [expr {$i % 2}]
+    }
     foreach {net port} {PD PD PS P2 PA P1 VCM VCM} {
         lassign [dict get $array_pins $net] xa ya layer
         lassign [dict get $ota_pins $port] xp yp player
         set xp [expr {$xp + $xo}]
         set yp [expr {$yp + $yo}]
+        set ys [expr {$yedge - 1.5 - 1.0 * [dict get $level_of $net]}]
         if {$net eq "VCM"} {
             # from the array's right edge down through the gap
             set xv [expr {$xright + 10.5}]
             arr::hwire metal3 [expr {$xa - 0.2}] $xv $ya 0.3
             arr::via 2 $xv $ya
-            arr::vwire metal2 $xv $y $ya 0.3
+            arr::vwire metal2 $xv $y $ya 0.2
             set xa $xv
         } else {
-            arr::vwire metal2 $xa $y $ya 0.3
+            arr::vwire metal2 $xa $y $ya 0.2
         }
         arr::via 2 $xa $y
-        arr::hwire metal3 $xa $xp $y 0.4
+        arr::hwire metal3 $xa $xp $y 0.3
         arr::via 2 $xp $y
-        arr::vwire metal2 $xp $y [expr {$yedge - 1.5}] 0.3
-        land 2 $xp [expr {$yedge - 1.5}] $xp $yp $player
+        arr::vwire metal2 $xp $y $ys 0.2
+        land 2 $xp $ys $xp $yp $player
         set y [expr {$y - 1.2}]
     }
 
