@@ -39,7 +39,7 @@ proc mdac1::ota {} {
     arr::label VDDA metal4 60 119
     arr::rect metal4 0 0 120 2
     arr::label VSS metal4 60 1
-    foreach {name y} {INN 67.5 OUTP 63.0 OUTN 57.0 INP 52.5} {
+    foreach {name y} {INP 67.5 OUTP 63.0 OUTN 57.0 INN 52.5} {
         arr::rect metal3 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
         arr::label $name metal3 0.5 $y
     }

@@ -522,8 +522,8 @@ proc arr::draw {} {
         }
     }
     tg $r3 $xr3 OUTP OUTN SHTN SHTP 4 8 0.3 5
-    tg $r3 [expr {$xr3 + 6.0}] SUMP VCMI TOPN - 2 0 0.13 1
-    tg $r3 [expr {$xr3 + 9.0}] SUMN VCMI TOPN - 2 0 0.13 1
+    tg $r3 [expr {$xr3 + 7.5}] SUMN VCMI TOPN - 2 0 0.13 1
+    tg $r3 [expr {$xr3 + 9.5}] SUMP VCMI TOPN - 2 0 0.13 1
 
     # phase buffers on the gated rail
     set x [expr {$xctl + 1.5}]
@@ -551,16 +551,19 @@ proc arr::draw {} {
 
     # -------------------------------------------------------------- capacitors
     # Sixteen units in one row inside a ring of dummies. Top plates leave on
-    # TopMetal1 to the summing lines above (SUMP) and below (SUMN) the row;
-    # bottom plates leave into the channel on their left and drop on metal4.
+    # TopMetal1 to the summing lines above and below the row, SUMN above so
+    # that each faces its OTA input (SUMN to INP, which the OTA has above its
+    # centre line); bottom plates leave into the channel on their left and
+    # drop on metal4.
+    set upper  SUMN
+    set lower  SUMP
     set xo_p   [expr {$xr3 + 8.0}]              ;# outputs to the right edge
     set xo_n   [expr {$xr3 + 9.0}]
     set xg     [expr {$xr3 + 10.25}]            ;# grounded line between
-    set xs_p   [expr {$xr3 + 11.5}]             ;# summing nodes to their switches
-    set xs_n   [expr {$xr3 + 13.0}]
+    set xs_top [expr {$xr3 + 11.5}]             ;# summing nodes to their switches
+    set xs_low [expr {$xr3 + 13.0}]
     variable geometry
-    set geometry [dict create yc $yc xright $xright sump [expr {$yc + 7.5}] sumn [expr {$yc - 7.5}] \
-                     outp [expr {$yc + 3.0}] outn [expr {$yc - 3.0}]]
+    set geometry [dict create yc $yc xright $xright outp [expr {$yc + 3.0}] outn [expr {$yc - 3.0}]]
 
     box values 0 0 0 0
     magic::gencell sg13g2::cap_cmim unit0 w 10 l 10 doports 0
@@ -572,7 +575,7 @@ proc arr::draw {} {
         foreach y [list $yd0 $yc $yd2] row {0 1 2} {
             if {$row == 1 && $c > 0 && $c < 17} {
                 getcell $unit child 0 0 parent [g $xc]um [g $y]um
-                if {[side_of $c] eq "P"} {
+                if {"SUM[side_of $c]" eq $upper} {
                     rect metal6 [expr {$xc - 1.0}] [expr {$y + 4.8}] [expr {$xc + 1.0}] [expr {$y + 6.5}]
                 } else {
                     rect metal6 [expr {$xc - 1.0}] [expr {$y - 6.5}] [expr {$xc + 1.0}] [expr {$y - 4.8}]
@@ -622,7 +625,7 @@ proc arr::draw {} {
     # where wires pass below, each tied to the dummy row beside it; a
     # continuous shield would add some 40 fF to each summing node.
     set x17 [expr {$xcap0 + 17 * $pitch}]
-    foreach sign {1 -1} xdown [list $xs_p $xs_n] net {SUMP SUMN} {
+    foreach sign {1 -1} xdown [list $xs_top $xs_low] net [list $upper $lower] {
         set ys [expr {$yc + $sign * 7.5}]
         set yplate [expr {$yc + $sign * ($rowgap - 5.6)}]
         rect metal6 [expr {$xcap0 + $pitch - 1.0}] [expr {$ys - 1.0}] $xright [expr {$ys + 1.0}]
@@ -641,7 +644,7 @@ proc arr::draw {} {
         via 4 $xdown $ys
         set yt [track_y C3 [track_of C3 $net]]
         set yend [expr {$yc + 6.0}]
-        if {$net eq "SUMP"} { set yend $ys }
+        if {$sign == 1} { set yend $ys }
         vwire metal4 $xdown $yt $yend 0.5
         lappend m4 [list $net $xdown $yt $yend]
         pin C3 $net $xdown 0 m4
