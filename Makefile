@@ -35,10 +35,10 @@ build/rtl/encoder_replay.vvp: rtl/encoder.sv tb/encoder_replay.sv
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: setup rtl
+check: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
@@ -46,7 +46,7 @@ check: setup rtl
 # ---------------------------------------------------------------------------
 # Whole converter at typical, with its spectrum
 # ---------------------------------------------------------------------------
-adc: setup rtl
+adc: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) adc --corner typ
 	$(PYTHON) -m arnad.plot_spectrum build/signoff/arnad.sim.adc/spec/adc/typ doc/spectrum_typ.png
 
@@ -55,7 +55,7 @@ adc: setup rtl
 # ---------------------------------------------------------------------------
 ADC_RUN := build/signoff/arnad.sim.adc/spec/adc/typ
 
-settings-check: setup rtl
+settings-check: setup rtl layout
 	rm -rf build/settings && mkdir -p build/settings
 	ARNAD_SETTINGS=tight $(SIGNOFF) sim $(CONFIG) adc --corner typ
 	cp -r $(ADC_RUN) build/settings/tight
@@ -66,7 +66,7 @@ settings-check: setup rtl
 # ---------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI
 # ---------------------------------------------------------------------------
-crossings: setup rtl
+crossings: setup rtl layout
 	$(PYTHON) -m arnad.crossings
 
 # ---------------------------------------------------------------------------
