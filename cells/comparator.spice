@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* comparator.spice: two-pair StrongARM comparator with set/reset latch
+* comparator.spice: complementary preamplifier, StrongARM latch, set/reset latch
 * ---------------------------------------------------------------------------
 .subckt comparator VDDD VSS INP INN REFP REFN CLK Q QB PD
 
@@ -12,52 +12,80 @@ XHEAD  vgated PD   VDDD   VDDD sg13_lv_pmos w=2u   l=0.13u
 XCLAMP vgated PD   VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------------------
+* Preamplifier
+* ---------------------------------------------------------------------------
+* Each input drives an NMOS and a PMOS device, and each side sums the current
+* of one input and one reference (a differential difference stage). With the
+* common mode 10 mV off VCM, an outer threshold is set by the NMOS devices at
+* one tap and the PMOS devices at the other, so the two polarities must carry
+* the same current: the tail common-mode loop forces that, and the outer
+* thresholds of the flash then move by less than 1 mV over corners instead of
+* up to 20 mV with one polarity. The stage runs all the time near weak
+* inversion, 2 to 12 uA over corners, because a stage switched on at the strobe
+* kicked the inputs and taps by about 0.3 V and could not settle before the
+* latch at slow_cold.
+
+* tail: 1/1 um, sets the current
+XTP    sp     VSS  vgated VDDD sg13_lv_pmos w=1u   l=1u
+* inputs, 4 um2 each (sigma 1.1 mV PMOS, 2.0 mV NMOS); the W/L ratio of 4
+* balances the two polarities at the outer taps at every corner
+XPIP   x_l    INP  sp     VDDD sg13_lv_pmos w=2u   l=2u
+XPRN   x_l    REFN sp     VDDD sg13_lv_pmos w=2u   l=2u
+XPIN   x_r    INN  sp     VDDD sg13_lv_pmos w=2u   l=2u
+XPRP   x_r    REFP sp     VDDD sg13_lv_pmos w=2u   l=2u
+XNIP   x_l    INP  sn     VSS  sg13_lv_nmos w=1u   l=4u
+XNRN   x_l    REFN sn     VSS  sg13_lv_nmos w=1u   l=4u
+XNIN   x_r    INN  sn     VSS  sg13_lv_nmos w=1u   l=4u
+XNRP   x_r    REFP sn     VSS  sg13_lv_nmos w=1u   l=4u
+* common-mode loop: 0.3/2 um holds x_l and x_r between the input devices'
+* sources, 0.52 to 0.64 V at slow_cold and 0.75 V at fast_hot, for a gain of
+* 12 to 36
+XCML   sn     x_l  VSS    VSS  sg13_lv_nmos w=0.3u l=2u
+XCMR   sn     x_r  VSS    VSS  sg13_lv_nmos w=0.3u l=2u
+
+* ---------------------------------------------------------------------------
 * StrongARM
 * ---------------------------------------------------------------------------
-* The clock switches sit at the pair drains and the pair sources stay at VSS,
-* so no tail node swings under the gates. With a common tail, each strobe
-* pulled the ladder taps down by 0.3 V and moved flash thresholds by more than
-* 60 mV. Here the drains rest at VSS and rise only tens of millivolts.
-
-* input pairs, 4 um2 each: sigma offset about 4 mV with both pairs
-XINP   left   INP  VSS    VSS  sg13_lv_nmos w=4u   l=1u
-XREFN  left   REFN VSS    VSS  sg13_lv_nmos w=4u   l=1u
-XINN   right  INN  VSS    VSS  sg13_lv_nmos w=4u   l=1u
-XREFP  right  REFP VSS    VSS  sg13_lv_nmos w=4u   l=1u
-
-* clock switches: 2 um, decision 1.2 ns at slow_cold for 0.5 mV
-XSWN   mid_n  CLK  left   VSS  sg13_lv_nmos w=2u   l=0.13u
-XSWP   mid_p  CLK  right  VSS  sg13_lv_nmos w=2u   l=0.13u
+* tail 4 um: decision 1.9 ns at slow_cold for 0.5 mV into 10 fF
+XTL    tail   CLK  VSS    VSS  sg13_lv_nmos w=4u   l=0.13u
+* input pair 2/0.5 um, whose lower threshold keeps it fast with x near
+* 0.5 V at slow_cold; its offset divides by the preamplifier gain
+XAL    p_l    x_r  tail   VSS  sg13_lv_nmos w=2u   l=0.5u
+XAR    p_r    x_l  tail   VSS  sg13_lv_nmos w=2u   l=0.5u
 
 * regeneration
-XLN1   out_n  out_p mid_n  VSS  sg13_lv_nmos w=1u   l=0.13u
-XLN2   out_p  out_n mid_p  VSS  sg13_lv_nmos w=1u   l=0.13u
-XLP1   out_n  out_p vgated VDDD sg13_lv_pmos w=1u   l=0.13u
-XLP2   out_p  out_n vgated VDDD sg13_lv_pmos w=1u   l=0.13u
+XLNL   out_l  out_r p_l   VSS  sg13_lv_nmos w=1u   l=0.13u
+XLNR   out_r  out_l p_r   VSS  sg13_lv_nmos w=1u   l=0.13u
+XLPL   out_l  out_r vgated VDDD sg13_lv_pmos w=1u  l=0.13u
+XLPR   out_r  out_l vgated VDDD sg13_lv_pmos w=1u  l=0.13u
 
-* reset while CLK is low; mid_n and mid_p follow through the latch NMOS
-XRS1   out_n  CLK  vgated VDDD sg13_lv_pmos w=0.5u l=0.13u
-XRS2   out_p  CLK  vgated VDDD sg13_lv_pmos w=0.5u l=0.13u
+* reset while CLK is low
+XRSL   out_l  CLK  vgated VDDD sg13_lv_pmos w=0.5u l=0.13u
+XRSR   out_r  CLK  vgated VDDD sg13_lv_pmos w=0.5u l=0.13u
+* Equalise p_l and p_r in reset. Left to the latch NMOS alone they settled
+* up to 0.24 V apart after a full-scale input, because the input pair ties one
+* of them to the floating tail, and at fast_hot the next decision 5 mV from a
+* threshold followed that difference instead of the input.
+XEQ    p_l    CLK  p_r    VDDD sg13_lv_pmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Set/reset latch
 * ---------------------------------------------------------------------------
-* Outside the StrongARM, out_n and out_p drive only the two buffers, which start
+* Outside the StrongARM, out_l and out_r drive only the two buffers, which start
 * every strobe in the same state, so their load does not depend on the last
-* decision. A gate whose channel charge follows Q, such as a pull-up from out_n
+* decision. A gate whose channel charge follows Q, such as a pull-up from out_l
 * straight onto Q, loads the winning side unevenly and made every decision
 * within about 20 mV flip the previous output.
-XBS1   set    out_n vgated VDDD sg13_lv_pmos w=0.6u l=0.13u
-XBS2   set    out_n VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u
-XBR1   reset  out_p vgated VDDD sg13_lv_pmos w=0.6u l=0.13u
-XBR2   reset  out_p VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u
+XBS1   set    out_l vgated VDDD sg13_lv_pmos w=0.6u l=0.13u
+XBS2   set    out_l VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u
+XBR1   reset  out_r vgated VDDD sg13_lv_pmos w=0.6u l=0.13u
+XBR2   reset  out_r VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * pull-downs, 0.6 um against the 0.3 um keeper PMOS
-XSQ2   Q      reset VSS    VSS  sg13_lv_nmos w=0.6u l=0.13u
-XSQ4   QB     set   VSS    VSS  sg13_lv_nmos w=0.6u l=0.13u
+XSQ    QB     set   VSS    VSS  sg13_lv_nmos w=0.6u l=0.13u
+XRQ    Q      reset VSS    VSS  sg13_lv_nmos w=0.6u l=0.13u
 
-* cross-coupled keeper; the rising output follows through its PMOS,
-* 1.5 ns from strobe to Q at slow_cold for 0.5 mV into 10 fF
+* cross-coupled keeper
 XKP1   Q      QB   vgated VDDD sg13_lv_pmos w=0.3u  l=0.13u
 XKP2   Q      QB   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 XKP3   QB     Q    vgated VDDD sg13_lv_pmos w=0.3u  l=0.13u
@@ -72,9 +100,11 @@ XPD2   QB     PD   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 * ---------------------------------------------------------------------------
 * strobe line, this comparator's share across the bank
 XWCK   CLK    VSS  cparasitic c=3f
-* StrongARM outputs and latch, local
-XWON   out_n  VSS  cparasitic c=1f
-XWOP   out_p  VSS  cparasitic c=1f
+* preamplifier, StrongARM outputs and latch, local
+XWXL   x_l    VSS  cparasitic c=1f
+XWXR   x_r    VSS  cparasitic c=1f
+XWOL   out_l  VSS  cparasitic c=1f
+XWOR   out_r  VSS  cparasitic c=1f
 XWST   set    VSS  cparasitic c=1f
 XWRS   reset  VSS  cparasitic c=1f
 XWQ    Q      VSS  cparasitic c=2f
