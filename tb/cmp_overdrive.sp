@@ -10,10 +10,23 @@ cmp_overdrive: comparator decisions with the input at either end of its range
 VDDD   vddd   0 {vddd}
 VPD    pd     0 0
 
-* 2 MHz like CMPA, 4 ns wide at mid-rail
-VSTB   stb_s  0 pulse(0 {vddd} 250n 1n 1n 3n 500n)
-RSTB   stb_s  stb 50
-XWSTB  stb    0 cparasitic c=100f
+VRDY   rdy_s  0 {vddd}
+RRDY   rdy_s  rdy 50
+
+* The clock generator makes the strobe, so that its width and edges are those
+* of CMPA at each corner (3.3 ns lead at fast_hot). CLK rises at 250 ns + k *
+* 500 ns, and CMPA fires from the second rising edge on, at 750 ns + k * 500 ns.
+VCLK   clk_s  0 pulse(0 {vddd} 249.5n 1n 1n 249n 500n)
+RCLK   clk_s  clk 50
+XGEN   vddd 0 clk pd rdy p1 p1e p2 p2e stb cmpb clockgen
+
+* phase loads, and the strobe wiring of a bank
+XLP1   p1   0 cparasitic c=300f
+XLP1E  p1e  0 cparasitic c=300f
+XLP2   p2   0 cparasitic c=300f
+XLP2E  p2e  0 cparasitic c=300f
+XLCB   cmpb 0 cparasitic c=200f
+XLCA   stb  0 cparasitic c=300f
 
 * ---------------------------------------------------------------------------
 * Input
@@ -21,9 +34,9 @@ XWSTB  stb    0 cparasitic c=100f
 * x steps between +1.1 and -1.1 of full scale (+/-0.55 V differential) 240 ns
 * before each strobe, with two repeats so that every comparator overwrites
 * its latch from both sides and also holds a repeated decision.
-VX     xs     0 pwl(0 +0.550 510n +0.550 511n -0.550 1010n -0.550 1011n +0.550 1510n +0.550 1511n -0.550
-+ 2010n -0.550 2011n -0.550 2510n -0.550 2511n +0.550 3010n +0.550 3011n +0.550 3510n +0.550 3511n -0.550
-+ 4010n -0.550 4011n +0.550 4510n +0.550 4511n -0.550)
+VX     xs     0 pwl(0 +0.550 1010n +0.550 1011n -0.550 1510n -0.550 1511n +0.550 2010n +0.550 2011n -0.550
++ 2510n -0.550 2511n -0.550 3010n -0.550 3011n +0.550 3510n +0.550 3511n +0.550 4010n +0.550 4011n -0.550
++ 4510n -0.550 4511n +0.550 5010n +0.550 5011n -0.550)
 
 * ---------------------------------------------------------------------------
 * Comparators
@@ -74,7 +87,7 @@ XBLO  vddd pd stb xs qlo1 qlo2 qlo3 qlo4 qlo5 bank dcm=-0.01
 
 .control
 save v(vddd) v(stb) v(xs) v(qhi1) v(qhi2) v(qhi3) v(qhi4) v(qhi5) v(qlo1) v(qlo2) v(qlo3) v(qlo4) v(qlo5)
-tran 0.1n 4800n 0 0.5n
+tran 0.1n 5300n 0 0.5n
 
 * ---------------------------------------------------------------------------
 * Decisions
@@ -91,7 +104,7 @@ let thr[4] = 14/16
 let errors = 0
 let k = 0
 while k lt 10
-  let ts = 250e-9 + k*500e-9
+  let ts = 750e-9 + k*500e-9
   let n = mean(time le ts + 40e-9)*length(time) - 1
   let x = v(xs)[$&n]/0.5
   foreach g hi lo
