@@ -22,8 +22,8 @@ XCLAMP vgated PD   VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u
 * thresholds of the flash then move by less than 1 mV over corners instead of
 * up to 20 mV with one polarity. The stage runs all the time near weak
 * inversion, 2 to 12 uA over corners, because a stage switched on at the strobe
-* kicked the inputs and taps by about 0.3 V and could not settle before the
-* latch at slow_cold.
+* dumps the channel charge of its input devices onto the inputs and taps at
+* every strobe and did not settle before the latch at slow_cold.
 
 * tail: 1/1 um, sets the current
 XTP    sp     VSS  vgated VDDD sg13_lv_pmos w=1u   l=1u
