@@ -153,9 +153,9 @@ XLCN8       lsumn lbn8 cap_cmim w=10u l=10u
 XLTP  lsump pae   vcmi 0        sg13_lv_nmos w=2u l=0.13u
 XLTN  lsumn pae   vcmi 0        sg13_lv_nmos w=2u l=0.13u
 
-* SUBADC2 inputs, 14 comparators of about 10 fF per side
-XCLP outp 0 cparasitic c=140f
-XCLN outn 0 cparasitic c=140f
+* SUBADC2 inputs, 14 comparators of about 80 fF per side (tb/cmp_load.sp)
+XCLP outp 0 cparasitic c=1.1p
+XCLN outn 0 cparasitic c=1.1p
 
 .control
 save v(outp) v(outn) v(inp) v(inn)

@@ -107,9 +107,9 @@ XLCN8       lsumn lbn8 cap_cmim w=10u l=10u
 XLTP  lsump pae   vcmi 0        sg13_lv_nmos w=2u l=0.13u
 XLTN  lsumn pae   vcmi 0        sg13_lv_nmos w=2u l=0.13u
 
-* SUBADC2 inputs, 14 comparators of about 10 fF per side
-XC1P out1p 0 cparasitic c=140f
-XC1N out1n 0 cparasitic c=140f
+* SUBADC2 inputs, 14 comparators of about 80 fF per side (tb/cmp_load.sp)
+XC1P out1p 0 cparasitic c=1.1p
+XC1N out1n 0 cparasitic c=1.1p
 
 * ---------------------------------------------------------------------------
 * Stage 2 and its load: the flash
@@ -118,9 +118,9 @@ XS2 vdda vddd 0 in2p in2n out2p out2n vrefp vrefn vcm vcmi ib3
 +   t2_14 t2_13 t2_12 t2_11 t2_10 t2_9 t2_8 t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1
 +   ps pse pa pd rdy mdac1
 
-* flash inputs, 15 comparators of about 10 fF per side
-XC2P out2p 0 cparasitic c=150f
-XC2N out2n 0 cparasitic c=150f
+* flash inputs, 15 comparators of about 80 fF per side
+XC2P out2p 0 cparasitic c=1.2p
+XC2N out2n 0 cparasitic c=1.2p
 
 * ---------------------------------------------------------------------------
 * Inputs, codes and the run

@@ -108,9 +108,10 @@ XSHN  outp rst  outn 0    sg13_lv_nmos w=20u l=0.13u
 XSHP  outp rstb outn vdda sg13_lv_pmos w=40u l=0.13u
 
 * ---------------------------------------------------------------- output load
-* next stage samples on 8 unit capacitors, 14 comparators add 140 fF
-XCKP  outp 0 cparasitic c=140f
-XCKN  outn 0 cparasitic c=140f
+* next stage samples on 8 unit capacitors, 14 comparators add 1.1 pF
+* (about 80 fF an input at fast_hot, tb/cmp_load.sp)
+XCKP  outp 0 cparasitic c=1.1p
+XCKN  outn 0 cparasitic c=1.1p
 XLP1  outp vcm cap_cmim w=10u l=10u
 XLP2  outp vcm cap_cmim w=10u l=10u
 XLP3  outp vcm cap_cmim w=10u l=10u

@@ -73,9 +73,9 @@ XS3PN ssp rst  vcmi 0    sg13_lv_nmos w=2u l=0.13u
 XS3PP ssp rstb vcmi vdda sg13_lv_pmos w=4u l=0.13u
 XS3NN ssn rst  vcmi 0    sg13_lv_nmos w=2u l=0.13u
 XS3NP ssn rstb vcmi vdda sg13_lv_pmos w=4u l=0.13u
-* load: MDAC1 samples on 8 units, SUBADC1 adds 140 fF
-XSKP  sop 0 cparasitic c=140f
-XSKN  son 0 cparasitic c=140f
+* load: MDAC1 samples on 8 units, SUBADC1 adds 1.1 pF (tb/cmp_load.sp)
+XSKP  sop 0 cparasitic c=1.1p
+XSKN  son 0 cparasitic c=1.1p
 XSLP1 sop vcm cap_cmim w=10u l=10u
 XSLP2 sop vcm cap_cmim w=10u l=10u
 XSLP3 sop vcm cap_cmim w=10u l=10u
@@ -130,8 +130,9 @@ XM3PN msp rst  vcmi 0    sg13_lv_nmos w=2u l=0.13u
 XM3PP msp rstb vcmi vdda sg13_lv_pmos w=4u l=0.13u
 XM3NN msn rst  vcmi 0    sg13_lv_nmos w=2u l=0.13u
 XM3NP msn rstb vcmi vdda sg13_lv_pmos w=4u l=0.13u
-XMKP  mop 0 cparasitic c=140f
-XMKN  mon 0 cparasitic c=140f
+* SUBADC2, 14 comparators of about 80 fF per side (tb/cmp_load.sp)
+XMKP  mop 0 cparasitic c=1.1p
+XMKN  mon 0 cparasitic c=1.1p
 XMLP1 mop vcm cap_cmim w=10u l=10u
 XMLP2 mop vcm cap_cmim w=10u l=10u
 XMLP3 mop vcm cap_cmim w=10u l=10u

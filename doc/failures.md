@@ -350,3 +350,43 @@ thermometer lines of the finished run, and tb/encoder_replay.sv, which
 replaces tb/encoder_cosim.sv, runs the encoder in Icarus on their crossings
 of 0.55 V. On the first 2.6 us of a slow_cold run the replay gave the same
 five codes and the same decisions at every CLK rise as d_cosim had.
+
+## 40. Comparator offset, outer thresholds and memory
+
+The two-pair StrongARM with its pair sources at VSS gave 104 mV rms of
+offset at slow_cold, because its pairs gain almost nothing before the
+minimum-length latch regenerates. The cells tried on the way to the present
+one failed as follows, each on the schematic.
+
+- A double-tail comparator with drain switches at both polarities: the
+  integrating nodes shared charge with about 50 fF of input-device drain
+  against 5 fF and collapsed within 0.3 ns, so the decision followed that
+  glitch and the set/reset latch's load, with the wrong sign at +/-5 mV.
+- A complementary preamplifier with diode loads: the diodes strong enough to
+  hold the common mode against the NMOS and PMOS current imbalance also set
+  the gain, which stayed below 1.
+- A preamplifier switched on at the strobe: its channel charge kicked the
+  inputs and taps at every strobe, and its outputs took over 1 ns to settle
+  at slow_cold, so the latch decided on its own load, toward the old state.
+- A double-tail second stage behind a static preamplifier: the winning
+  output stopped at 0.7 V at typical, because the device that holds it low
+  never turns off.
+- A PMOS-input StrongARM: its kick lifted the preamplifier outputs to 0.6 V,
+  and it could not resolve 0.25 mV at slow_cold.
+- The first static preamplifier, with 0.15/8 um loop devices, ran on 0.6 uA
+  at slow_cold and did not recover from full-scale steps within the 76 ns of
+  cmp_edge (1 middle and 2 outer errors). Its loop devices are now 0.3/2 um
+  on a 1/1 um tail, 2 to 12 uA over corners.
+- At fast_hot the StrongARM's internal nodes rested up to 0.24 V apart in
+  reset, because the input pair ties one of them to the floating tail, and a
+  decision 5 mV from T15 followed that difference at the first strobe after
+  a full-scale change. A switch now equalises them in reset.
+
+The present cell runs a complementary differential-difference preamplifier
+all the time, with a common-mode loop that holds its NMOS and PMOS halves at
+equal current, so the outer thresholds move by less than 1 mV when the input
+common mode is 10 mV off VCM. Its offset is 2.60 mV rms at slow_cold. Each
+input now loads its source with 56 to 82 fF, against 45 to 52 fF before and
+the 10 fF that the OTA, residue and mismatch benches had assumed, and those
+benches now load the MDAC and SHA outputs with 1.1 pF per side for SUBADC
+and 1.2 pF for the flash.
