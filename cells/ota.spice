@@ -130,24 +130,6 @@ XL25  SB    S     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XL26  TIE   RDY   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XL27  TIE   RDY   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
-* ---------------------------------------------------------------- wire loads
-* 2 fF on each local gate output, 5 fF on the lines that reach the switches
-* at both CMFB capacitor pairs
-XWPRN PRN   VSS   cparasitic c=1f
-XWPRE PRE   VSS   cparasitic c=5f
-XWPRB PREB  VSS   cparasitic c=5f
-XWP1A P1A   VSS   cparasitic c=2f
-XWRB  RB    VSS   cparasitic c=5f
-XWR   R     VSS   cparasitic c=5f
-XWACN ACN   VSS   cparasitic c=1f
-XWACT ACT   VSS   cparasitic c=5f
-XWACB ACTB  VSS   cparasitic c=5f
-XWP2B P2B   VSS   cparasitic c=2f
-XWSEN SEN   VSS   cparasitic c=1f
-XWS   S     VSS   cparasitic c=5f
-XWSB  SB    VSS   cparasitic c=5f
-XWTIE TIE   VSS   cparasitic c=2f
-
 * ---------------------------------------------------------------- CMFB switches
 * refresh: Cr between VCM and VCB
 XSA1N RTA   R     VCM  VSS  sg13_lv_nmos w=0.5u l=0.13u
