@@ -21,7 +21,7 @@ namespace eval ota {
     variable fold [dict create XB3 2 XD0 4 XB5 2 XDC 2 XCB0 2 XCC0 2 XCC4 2 XCC5 2 XCC1 2 XCC2 2]
     # long resistors drawn as equal pieces in series
     variable pieces [dict create XRCN 3]
-    variable stub 0.45
+    variable stub 0.5
     variable pinY       ;# heights of the left-edge pins
     variable target ""  ;# origin wanted for the next item of an aligned row
     variable origin 0   ;# origin of the last item placed
@@ -43,8 +43,8 @@ proc ota::rect {layer x0 y0 x1 y1} {
 proc ota::via {n x y {dir v}} {
     set lo [lindex {- metal1 metal2 metal3 metal4} $n]
     set hi [lindex {- metal2 metal3 metal4 metal5} $n]
-    set a [expr {$dir eq "v" ? 0.13 : 0.25}]
-    set b [expr {$dir eq "v" ? 0.28 : 0.15}]
+    set a [expr {$dir eq "v" ? 0.13 : 0.26}]
+    set b [expr {$dir eq "v" ? 0.28 : 0.14}]
     rect $lo [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
     rect $hi [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -197,10 +197,14 @@ proc ota::plan {name {nets ""}} {
     if {$nf == 1} {
         set rel [list [list [expr {[lindex $cx 0] - $stub}] $nd] [list [expr {[lindex $cx 1] + $stub}] $ns] \
             [list [lindex $gx 0] $ngate]]
+    } elseif {$nf == 2} {
+        set rel [list [list [expr {[lindex $cx 0] - 0.55}] $nd] [list [expr {[lindex $cx end] + 0.55}] $ns] \
+            [list [lindex $gx $gi] $ngate]]
     } else {
         set rel [list [list [lindex $cx 0] $nd] [list [lindex $cx end-1] $ns] [list [lindex $gx $gi] $ngate]]
     }
-    return [dict create cell $cell nf $nf gi $gi rel $rel nets $nets]
+    set ext [expr {$nf == 1 ? $stub : ($nf == 2 ? 0.55 : 0)}]
+    return [dict create cell $cell nf $nf gi $gi rel $rel nets $nets ext $ext]
 }
 
 proc ota::mos {name x edge f row {nets ""}} {
@@ -214,7 +218,7 @@ proc ota::mos {name x edge f row {nets ""}} {
     set cx [dict get $gm cx]
     set gx [dict get $gm gx]
     lassign $nets nd ngate ns
-    set ox [expr {$x - $bx0 + ($nf == 1 ? $stub : 0)}]
+    set ox [expr {$x - $bx0 + $ext}]
     if {$ota::target ne ""} { set ox [expr {max($ox, $ota::target)}] }
     set ox0 $ox
     while {![clear $ox $rel]} { set ox [expr {$ox + 0.1}] }
@@ -256,10 +260,14 @@ proc ota::mos {name x edge f row {nets ""}} {
             via 2 $xc [expr {$i % 2 ? $ys : $yd}]
             incr i
         }
-        hwire metal3 [lindex $xs 0] [lindex $xs end] $yd
-        hwire metal3 [lindex $xs 1] [lindex $xs end-1] $ys
-        lappend drops [list $nd $row [lindex $xs 0] $yd]
-        lappend drops [list $ns $row [lindex $xs end-1] $ys]
+        # the drops sit at the bars' ends; a two-finger device has them
+        # outside its contacts, clear of its gate
+        set xdd [expr {$ox + [lindex $rel 0 0]}]
+        set xss [expr {$ox + [lindex $rel 1 0]}]
+        hwire metal3 [expr {min($xdd, [lindex $xs 0])}] [lindex $xs end] $yd
+        hwire metal3 [lindex $xs 1] [expr {max($xss, [lindex $xs end-1])}] $ys
+        lappend drops [list $nd $row $xdd $yd]
+        lappend drops [list $ns $row $xss $ys]
     }
 
     # gate: M1 stub away from the diffusion, then a stack up to M3
@@ -270,7 +278,7 @@ proc ota::mos {name x edge f row {nets ""}} {
     stack 1 3 $xg $gp
     lappend drops [list $ngate $row $xg $gp]
 
-    return [expr {$ox + $bx1 + ($nf == 1 ? $stub : 0)}]
+    return [expr {$ox + $bx1 + $ext}]
 }
 
 # True when no drop {dx net} at ox + dx of the N row crosses a drop
@@ -483,7 +491,15 @@ proc ota::route {} {
     array set tys {}
     foreach key [array names span] {
         lassign [split $key ,] row net
-        set xs $span($key)
+        set xs [lsort -real $span($key)]
+        # pads of one net that nearly touch are joined into one
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set xa [lindex $xs [expr {$i - 1}]]
+            set xb [lindex $xs $i]
+            if {$xb - $xa < 1.2} {
+                rect metal4 $xa [expr {$track($key) - 0.14}] $xb [expr {$track($key) + 0.14}]
+            }
+        }
         if {[info exists trunkx($net)]} {
             foreach tx $trunkx($net) {
                 lappend xs $tx
