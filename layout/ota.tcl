@@ -23,6 +23,7 @@ namespace eval ota {
     variable pieces [dict create XRCN 3]
     variable stub 0.5
     variable pinY       ;# heights of the left-edge pins
+    variable level      ;# heights the floorplan fixed
     variable target ""  ;# origin wanted for the next item of an aligned row
     variable origin 0   ;# origin of the last item placed
 }
@@ -658,9 +659,11 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
     zoneTracks PA [expr {$ePA - 1.5}] -1 [itemNets $PA]
     zoneTracks PB [expr {-$ePA + 1.5}] 1 [itemNets $PB]
     set eNA [expr {$ePA + $wP + 3.9 + $wN}]
-    zoneTracks NA [expr {$eNA + 1.5}] 1 [itemNets $NA]
-    zoneTracks NB [expr {-$eNA - 1.5}] -1 [itemNets $NB]
+    # VSS last, over the guard ring
+    zoneTracks NA [expr {$eNA + 1.5}] 1 [concat [lsearch -all -inline -not -exact [itemNets $NA] VSS] VSS]
+    zoneTracks NB [expr {-$eNA - 1.5}] -1 [concat [lsearch -all -inline -not -exact [itemNets $NB] VSS] VSS]
     set naEnd [expr {$eNA + 1.5 + 0.5 * $nN}]
+    set ota::level [dict create cu $cu naEnd $naEnd hC $hC]
     set ota::pinY(PA) [expr {$ePA + $wP / 2.0}]
     set ota::pinY(NA) [expr {$eNA - $wN / 2.0}]
 
@@ -763,6 +766,21 @@ proc ota::sharedOrder {LP LN} {
     return $order
 }
 
+# true when no drop of another net passes within 0.7 um of x at height y
+proc ota::ringClear {x y} {
+    variable drops
+    variable track
+    foreach d $drops {
+        lassign $d net row dx dy
+        if {[info exists ota::zoneOf($row)]} { set row $ota::zoneOf($row) }
+        set ty $track($row,$net)
+        if {$net ne "VSS" && abs($dx - $x) < 0.7 && $y >= min($dy,$ty) - 0.3 && $y <= max($dy,$ty) + 0.3} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # first y at or near want that lies inside a device band and keeps 1 um from
 # every y already taken
 proc ota::freeY {want} {
@@ -783,6 +801,7 @@ proc ota::freeY {want} {
 
 proc ota::build {} {
     variable dev
+    variable track
     variable rows
     variable track
     variable trunkx
@@ -821,18 +840,45 @@ proc ota::build {} {
     lassign [floorplan $C $PA $PB $NA $NB $BN $LP $LN] x0 xr bottom top
     puts "core x $x0 .. $xr, y $bottom .. $top"
 
+    # ------------------------------------------------------------ guard ring
+    # substrate ring around the stage, its long sides under the VSS tracks
+    # of the stage zones
+    set yt $track(NA,VSS)
+    set yb $track(NB,VSS)
+    set xa [expr {$x0 - 1.9}]
+    set xb 91.0
+    foreach {x0r y0r x1r y1r} [list $xa [expr {$yt - 0.37}] $xb [expr {$yt + 0.37}] \
+            $xa [expr {$yb - 0.37}] $xb [expr {$yb + 0.37}] \
+            $xa $yb [expr {$xa + 0.74}] $yt  [expr {$xb - 0.74}] $yb $xb $yt] {
+        rect ptap $x0r $y0r $x1r $y1r
+        rect ptapc [expr {$x0r + 0.07}] [expr {$y0r + 0.07}] [expr {$x1r - 0.07}] [expr {$y1r - 0.07}]
+        rect metal1 [expr {$x0r + 0.02}] [expr {$y0r + 0.02}] [expr {$x1r - 0.02}] [expr {$y1r - 0.02}]
+    }
+    for {set x [expr {$x0 + 3.0}]} {$x < $xb - 1.0} {set x [expr {$x + 9.0}]} {
+        foreach y [list $yt $yb] {
+            if {[ringClear $x $y]} { stack 1 3 $x $y h }
+        }
+    }
+
     # ------------------------------------------------------------ capacitors
-    # over the right of the core, mirrored: CMFB pairs next to the centre
-    # line, the Miller capacitors outside them
+    # Miller capacitors over their own stage rows, clear of the input zone
+    # that carries the summing nodes; CMFB pairs at the right, next to the
+    # centre line.  The B side mirrors the A side.
     set xz [expr {$xr + 0.6}]
-    set xc [expr {$xr - 8.0}]
-    foreach {name ymid} {XCSA 7.8 XCRA 21.4 XCCA 52.0} {
-        set ya [freeY [expr {$ymid + 2.0}]]
-        set yb [freeY [expr {$ymid - 2.0}]]
-        set hl [expr {[dict get [lindex $dev($name) 2] l] / 2.0}]
-        mim $name [expr {$xr - $hl - 3.0}] $ymid $ya $yb $xz
-        set mirror [string map {A B} $name]
-        mim $mirror [expr {$xr - $hl - 3.0}] -$ymid [freeY -$ya] [freeY -$yb] $xz
+    set cu [dict get $ota::level cu]
+    set hs [expr {[dict get [lindex $dev(XCSA) 2] l] / 2.0 + 0.6}]
+    set hm [expr {[dict get [lindex $dev(XCCA) 2] l] / 2.0 + 0.6}]
+    set ysa [expr {0.5 + $hs}]
+    set yra [expr {$ysa + 2.0 * $hs + 0.8}]
+    set yca [expr {$cu + 0.6 + $hm}]
+    set xsmall [expr {$xr - 3.0 - $hs}]
+    set xmiller [expr {$x0 + 14.0 + $hm}]
+    foreach {name x y want} [list XCSA $xsmall $ysa [expr {$ysa - 4.5}] \
+            XCRA $xsmall $yra [expr {$yra + 1.0}] XCCA $xmiller $yca [expr {$yca + 4.0}]] {
+        set ya [freeY [expr {$want + 1.0}]]
+        set yb [freeY [expr {$want - 1.0}]]
+        mim $name $x $y $ya $yb $xz
+        mim [string map {A B} $name] $x -$y [freeY -$ya] [freeY -$yb] $xz
     }
 
     # ------------------------------------------------------------ trunks
@@ -862,7 +908,7 @@ proc ota::build {} {
     foreach net $right {
         if {$net in $power} { set x [expr {$x + 0.8}] }
         set trunkx($net) $x
-        set x [expr {$x + ($net in $power ? 1.6 : 0.8)}]
+        set x [expr {$x + ($net in $power ? 1.6 : 0.7)}]
     }
     set xmax [expr {$x + 0.5}]
     puts "right trunks: [llength $right], cell width $xmax"
