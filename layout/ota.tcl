@@ -6,6 +6,7 @@ set otaRoot [file normalize [file join [file dirname [info script]] ..]]
 
 namespace eval ota {
     variable root $::otaRoot
+    variable magdir [file join $::otaRoot build layout mag]
     variable dev        ;# device name -> {model nets w l nf}
     variable geo        ;# cell name -> parsed geometry
     variable term       ;# "device pin" -> {x y row}
@@ -107,7 +108,8 @@ proc ota::readSchematic {} {
 # ---------------------------------------------------------------- kit cells
 
 proc ota::magRects {cell} {
-    set f [open $cell.mag]
+    variable magdir
+    set f [open [file join $magdir $cell.mag]]
     set text [read $f]
     close $f
     set scale 0.01
@@ -129,8 +131,10 @@ proc ota::kitCell {gen args} {
     variable geo
     set cell [magic::gencell_makecell sg13g2::$gen {*}$args]
     if {[info exists geo($cell)]} { return $cell }
+    variable magdir
+    file mkdir $magdir
     load $cell
-    save $cell
+    save [file join $magdir $cell]
     load ota
     set cx {}
     set cy0 1e9; set cy1 -1e9; set gy0 1e9; set gy1 -1e9; set gx {}
@@ -948,4 +952,16 @@ proc ota::build {} {
         via 4 $trunkx($net) $y h
         pin $net metal4 0.3 $y
     }
+}
+
+# ---------------------------------------------------------------- run
+
+# Sourced by the MDAC1 assembly, the script draws the cell and leaves the GDS
+# to its caller, which must write it with ota::writeGds.  Run alone, it also
+# writes build/layout/ota.gds.
+ota::build
+if {[file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
+    file mkdir [file join $ota::root build layout]
+    ota::writeGds ota [file join $ota::root build layout ota.gds]
+    quit -noprompt
 }
