@@ -814,6 +814,8 @@ proc ota::build {} {
     variable root
     variable taken {}
 
+    file mkdir $ota::magdir
+    path search +$ota::magdir
     readSchematic
     set dev(XDUM) [list sg13_lv_pmos {TAIL TAIL TAIL TAIL} {w 8 l 0.25 ng 1}]
 
