@@ -52,6 +52,16 @@ proc ota::via {n x y {dir v}} {
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Metal3 to Metal5 with via arrays, where a supply track meets its trunk
+proc ota::powerStack {x y} {
+    foreach layer {metal3 metal4 metal5} {
+        rect $layer [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+    }
+    foreach layer {via3 via4} {
+        rect $layer [expr {$x - 0.4}] [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
+    }
+}
+
 proc ota::stack {from to x y {dir v}} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y $dir }
 }
@@ -269,10 +279,28 @@ proc ota::mos {name x edge f row {nets ""}} {
         # outside its contacts, clear of its gate
         set xdd [expr {$ox + [lindex $rel 0 0]}]
         set xss [expr {$ox + [lindex $rel 1 0]}]
-        hwire metal3 [expr {min($xdd, [lindex $xs 0])}] [lindex $xs end] $yd
-        hwire metal3 [lindex $xs 1] [expr {max($xss, [lindex $xs end-1])}] $ys
+        set bw [expr {$w >= 4 ? 0.8 : 0.3}]
+        hwire metal3 [expr {min($xdd, [lindex $xs 0])}] [lindex $xs end] $yd \
+            [expr {[slot $nd] > 0.5 ? $bw : 0.3}]
+        hwire metal3 [lindex $xs 1] [expr {max($xss, [lindex $xs end-1])}] $ys \
+            [expr {[slot $ns] > 0.5 ? $bw : 0.3}]
         lappend drops [list $nd $row $xdd $yd]
         lappend drops [list $ns $row $xss $ys]
+
+        # supply terminals drop from every contact clear of the gate drop
+        set xgate [expr {$ox + [lindex $rel 2 0]}]
+        if {$nf > 2} {
+            set i 0
+            foreach xc $xs {
+                set net [expr {$i % 2 ? $ns : $nd}]
+                set yb [expr {$i % 2 ? $ys : $yd}]
+                if {[slot $net] > 0.5 && abs($xc - $xgate) > 0.7 && abs($xc - $xdd) > 0.1 \
+                        && abs($xc - $xss) > 0.1} {
+                    lappend drops [list $net $row $xc $yb]
+                }
+                incr i
+            }
+        }
     }
 
     # gate: M1 stub away from the diffusion, then a stack up to M3
@@ -457,14 +485,23 @@ proc ota::itemNets {items {side 0}} {
 
 # Drops and tracks: every terminal of a row goes on M4 to its net's M3 track
 # in the row's own zone; zones of facing rows split one channel.
+# Supply tracks are 0.6 um wide and take two slots; the others 0.2 um, one.
+proc ota::slot {net} { return [expr {$net in {VSS VDDI VDDA} ? 1.0 : 0.5}] }
+
+proc ota::zoneHeight {nets} {
+    set h 0
+    foreach net $nets { set h [expr {$h + [slot $net]}] }
+    return $h
+}
+
 proc ota::zoneTracks {row y0 dir nets} {
     variable track
-    set k 0
+    set y 0.0
     foreach net $nets {
-        set track($row,$net) [expr {$y0 + $dir * (0.15 + 0.5 * $k)}]
-        incr k
+        set track($row,$net) [expr {$y0 + $dir * ($y + [slot $net] / 2.0 - 0.1)}]
+        set y [expr {$y + [slot $net]}]
     }
-    return [expr {$y0 + $dir * 0.5 * $k}]
+    return [expr {$y0 + $dir * $y}]
 }
 
 proc ota::rowNets {row} {
@@ -501,18 +538,23 @@ proc ota::route {} {
         for {set i 1} {$i < [llength $xs]} {incr i} {
             set xa [lindex $xs [expr {$i - 1}]]
             set xb [lindex $xs $i]
-            if {$xb - $xa < 1.2} {
+            if {$xb - $xa < 0.8} {
                 rect metal4 $xa [expr {$track($key) - 0.14}] $xb [expr {$track($key) + 0.14}]
             }
         }
         if {[info exists trunkx($net)]} {
             foreach tx $trunkx($net) {
                 lappend xs $tx
-                stack 3 5 $tx $track($key) h
+                if {[slot $net] > 0.5} {
+                    powerStack $tx $track($key)
+                } else {
+                    stack 3 5 $tx $track($key) h
+                }
             }
             lappend tys($net) $track($key)
         }
-        hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($key) 0.2
+        hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($key) \
+            [expr {[slot $net] > 0.5 ? 0.6 : 0.2}]
     }
     foreach s $stubs {
         lassign $s net x y
@@ -649,31 +691,31 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
 
     # centre row and its two zones
     set hC [expr {[maxWidth $C] / 2.0}]
-    set nC [expr {max([llength [itemNets $C 1]], [llength [itemNets $C -1]])}]
-    set nP [expr {max([llength [itemNets $PA]], [llength [itemNets $PB]])}]
-    set nN [expr {max([llength [itemNets $NA]], [llength [itemNets $NB]])}]
+    set nC [expr {max([zoneHeight [itemNets $C 1]], [zoneHeight [itemNets $C -1]])}]
+    set nP [expr {max([zoneHeight [itemNets $PA]], [zoneHeight [itemNets $PB]])}]
+    set nN [expr {max([zoneHeight [itemNets $NA]], [zoneHeight [itemNets $NB]])}]
     set wP [expr {max([maxWidth $PA], [maxWidth $PB])}]
     set wN [expr {max([maxWidth $NA], [maxWidth $NB])}]
     zoneTracks Cu [expr {$hC + 1.5}] 1 [itemNets $C 1]
     zoneTracks Cd [expr {-$hC - 1.5}] -1 [itemNets $C -1]
-    set cu [expr {$hC + 1.5 + 0.5 * $nC}]
+    set cu [expr {$hC + 1.5 + $nC}]
 
     # stage rows, mirrored about y = 0
-    set ePA [expr {$cu + 0.4 + 0.5 * $nP + 1.5}]
+    set ePA [expr {$cu + 0.4 + $nP + 1.5}]
     zoneTracks PA [expr {$ePA - 1.5}] -1 [itemNets $PA]
     zoneTracks PB [expr {-$ePA + 1.5}] 1 [itemNets $PB]
     set eNA [expr {$ePA + $wP + 3.9 + $wN}]
     # VSS last, over the guard ring
     zoneTracks NA [expr {$eNA + 1.5}] 1 [concat [lsearch -all -inline -not -exact [itemNets $NA] VSS] VSS]
     zoneTracks NB [expr {-$eNA - 1.5}] -1 [concat [lsearch -all -inline -not -exact [itemNets $NB] VSS] VSS]
-    set naEnd [expr {$eNA + 1.5 + 0.5 * $nN}]
+    set naEnd [expr {$eNA + 1.5 + $nN}]
     set ota::level [dict create cu $cu naEnd $naEnd hC $hC]
     set ota::pinY(PA) [expr {$ePA + $wP / 2.0}]
     set ota::pinY(NA) [expr {$eNA - $wN / 2.0}]
 
     # top: bias and clamps facing the stage, then the supply header
     set wBN [maxWidth $BN]
-    set eBN [expr {$naEnd + 0.4 + 0.5 * [llength [itemNets $BN]] + 1.5}]
+    set eBN [expr {$naEnd + 0.4 + [zoneHeight [itemNets $BN]] + 1.5}]
     zoneTracks BN [expr {$eBN - 1.5}] -1 [itemNets $BN]
     set top [expr {$eBN + $wBN + 2.0}]
 
