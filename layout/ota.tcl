@@ -485,6 +485,11 @@ proc ota::itemNets {items {side 0}} {
 
 # Drops and tracks: every terminal of a row goes on M4 to its net's M3 track
 # in the row's own zone; zones of facing rows split one channel.
+# nets of first, then the rest of nets
+proc ota::lead {first nets} {
+    return [concat $first [lsearch -all -inline -not -regexp $nets "^([join $first |])\$"]]
+}
+
 # Supply tracks are 0.6 um wide and take two slots; the others 0.2 um, one.
 proc ota::slot {net} { return [expr {$net in {VSS VDDI VDDA} ? 1.0 : 0.5}] }
 
@@ -696,8 +701,9 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
     set nN [expr {max([zoneHeight [itemNets $NA]], [zoneHeight [itemNets $NB]])}]
     set wP [expr {max([maxWidth $PA], [maxWidth $PB])}]
     set wN [expr {max([maxWidth $NA], [maxWidth $NB])}]
-    zoneTracks Cu [expr {$hC + 1.5}] 1 [itemNets $C 1]
-    zoneTracks Cd [expr {-$hC - 1.5}] -1 [itemNets $C -1]
+    # summing nodes on the first tracks, next to the pair's gates
+    zoneTracks Cu [expr {$hC + 1.5}] 1 [lead {INP FA TAIL} [itemNets $C 1]]
+    zoneTracks Cd [expr {-$hC - 1.5}] -1 [lead {INN FB TAIL} [itemNets $C -1]]
     set cu [expr {$hC + 1.5 + $nC}]
 
     # stage rows, mirrored about y = 0
@@ -937,7 +943,7 @@ proc ota::build {} {
         dict lappend zones $net $row
     }
     foreach s $stubs { dict lappend zones [lindex $s 0] stub }
-    set left {INP INN OUTP OUTN}
+    set left {OUTP OUTN}
     set bottomPins {VCM IBIAS P1 P2 PD RDY}
     set power {VSS VDDI VDDA}
     set right {}
@@ -963,7 +969,7 @@ proc ota::build {} {
 
     # ------------------------------------------------------------ wiring
     set tys [route]
-    foreach net $left y [list $ota::pinY(PA) -$ota::pinY(PA) $ota::pinY(NA) -$ota::pinY(NA)] {
+    foreach net $left y [list $ota::pinY(NA) -$ota::pinY(NA)] {
         set i [expr {[lsearch -exact $tys $net] + 1}]
         lset tys $i [concat [lindex $tys $i] $y]
     }
@@ -991,10 +997,18 @@ proc ota::build {} {
     pin VSS metal4 [expr {$xmax / 2.0}] [expr {$ybot + 1.0}]
     pin VDDA metal4 [expr {$xmax / 2.0}] [expr {$ytop - 1.0}]
     foreach net $bottomPins { pin $net metal5 $trunkx($net) [expr {$ybot - 0.15 + 0.3}] }
-    foreach net $left y [list $ota::pinY(PA) -$ota::pinY(PA) $ota::pinY(NA) -$ota::pinY(NA)] {
+    foreach net $left y [list $ota::pinY(NA) -$ota::pinY(NA)] {
         hwire metal4 0.15 $trunkx($net) $y
         via 4 $trunkx($net) $y h
         pin $net metal4 0.3 $y
+    }
+
+    # summing nodes: their tracks run straight to the left edge
+    foreach net {INP INN} zone {Cu Cd} {
+        set xs {}
+        foreach d $drops { if {[lindex $d 0] eq $net} { lappend xs [lindex $d 2] } }
+        hwire metal3 0.15 [tcl::mathfunc::min {*}$xs] $track($zone,$net) 0.2
+        pin $net metal3 0.3 $track($zone,$net)
     }
 }
 
