@@ -874,12 +874,16 @@ proc ota::build {} {
     set C [list {well TAIL} {tap n TAIL} {dev XDUM_1 1} {dev XM1A_1 1} {dev XM1B_1 -1} \
         {dev XM1B_2 -1} {dev XM1A_2 1} {dev XDUM_2 1} {tap n TAIL} {wellend} {gap 4.0} \
         {well VDDI} {tap n VDDI} {dev XM0 1} {dev XB2 -1} {dev XB3 1} {tap n VDDI} {wellend}]
-    set PA [list {well VDDI} {tap n VDDI} XM2A XM3A XM9A XB4 XDF XB8 {tap n VDDI} {wellend} \
-        {gap 2} {res XRZA} {resgroup XRCN_1 XRCN_2 XRCN_3}]
-    set PB [list {well VDDI} {tap n VDDI} XM2B XM3B XM9B XDC XCB0 XCC0 {tap n VDDI} {wellend} \
-        {gap 2} {res XRZB} {res XRCP}]
-    set NA [list {tap p VSS} XM7A XM5A XM11A XPD12 XPD2 XPD5 XPD14 XPD18 XPD20 XPD21 {tap p VSS}]
-    set NB [list {tap p VSS} XM7B XM5B XM11B XPD13 XPD3 XPD6 XPD15 XPD19 XPD22 XPD23 {tap p VSS}]
+    # Every matched pair is split in halves and crossed over the centre line:
+    # A then B above it, B then A below it at the same places.
+    set PA [list {well VDDI} {tap n VDDI} XM2A_1 XM2B_1 XM3A_1 XM3B_1 XM9A_1 XM9B_1 \
+        XB4 XDF XB8 {tap n VDDI} {wellend} {gap 2} {res XRZA} {resgroup XRCN_1 XRCN_2 XRCN_3}]
+    set PB [list {well VDDI} {tap n VDDI} XM2B_2 XM2A_2 XM3B_2 XM3A_2 XM9B_2 XM9A_2 \
+        XDC XCB0 XCC0 {tap n VDDI} {wellend} {gap 2} {res XRZB} {res XRCP}]
+    set NA [list {tap p VSS} XM7A_1 XM7B_1 XM5A_1 XM5B_1 XM11A_1 XM11B_1 \
+        XPD12 XPD2 XPD5 XPD14 XPD18 XPD20 XPD21 {tap p VSS}]
+    set NB [list {tap p VSS} XM7B_2 XM7A_2 XM5B_2 XM5A_2 XM11B_2 XM11A_2 \
+        XPD13 XPD3 XPD6 XPD15 XPD19 XPD22 XPD23 {tap p VSS}]
     set BN [list {well VDDA} {tap n VDDA} XHD {tap n VDDA} {wellend} {gap 1.5} {tap p VSS} \
         XB0 XB1 XB1Q XB9 XB5 XD0 XCB1 XCB2 XCC4 XCC1 XCC2 XCC5 XCC3 \
         XPD0 XPD1 XPD4 XPD7 XPD8 XPD9 XPD10 XPD11 XPD16 XPD17 XPD24 XPD25 XPD26 XPD27 XPD28 \
@@ -900,7 +904,8 @@ proc ota::build {} {
     set yt $track(NA,VSS)
     set yb $track(NB,VSS)
     set xa [expr {$x0 - 1.9}]
-    set xb 91.0
+    set xb 0
+    foreach r {C PA PB NA NB} { set xb [expr {max($xb, [dict get $rows($r) x1] + 1.0)}] }
     foreach {x0r y0r x1r y1r} [list $xa [expr {$yt - 0.37}] $xb [expr {$yt + 0.37}] \
             $xa [expr {$yb - 0.37}] $xb [expr {$yb + 0.37}] \
             $xa $yb [expr {$xa + 0.74}] $yt  [expr {$xb - 0.74}] $yb $xb $yt] {
