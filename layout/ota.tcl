@@ -978,8 +978,8 @@ proc ota::build {} {
         set i [expr {[lsearch -exact $tys $net] + 1}]
         lset tys $i [concat [lindex $tys $i] $y]
     }
-    set ybot [expr {$bottom - 4.0}]
-    set ytop [expr {$top + 3.0}]
+    set ybot [expr {$bottom - 1.5}]
+    set ytop [expr {$top + 1.5}]
     foreach {net ys} $tys {
         foreach tx $trunkx($net) {
             set y0 [tcl::mathfunc::min {*}$ys]
@@ -991,16 +991,16 @@ proc ota::build {} {
     }
 
     # supply rails
-    rect metal4 0 $ybot $xmax [expr {$ybot + 2.0}]
-    rect metal4 0 [expr {$ytop - 2.0}] $xmax $ytop
-    foreach {net y} [list VSS [expr {$ybot + 1.0}] VDDA [expr {$ytop - 1.0}]] {
+    rect metal4 0 $ybot $xmax [expr {$ybot + 1.5}]
+    rect metal4 0 [expr {$ytop - 1.5}] $xmax $ytop
+    foreach {net y} [list VSS [expr {$ybot + 0.75}] VDDA [expr {$ytop - 0.75}]] {
         set tx $trunkx($net)
         rect via4 [expr {$tx - 0.5}] [expr {$y - 0.5}] [expr {$tx + 0.5}] [expr {$y + 0.5}]
     }
 
     # ------------------------------------------------------------ pins
-    pin VSS metal4 [expr {$xmax / 2.0}] [expr {$ybot + 1.0}]
-    pin VDDA metal4 [expr {$xmax / 2.0}] [expr {$ytop - 1.0}]
+    pin VSS metal4 [expr {$xmax / 2.0}] [expr {$ybot + 0.75}]
+    pin VDDA metal4 [expr {$xmax / 2.0}] [expr {$ytop - 0.75}]
     foreach net $bottomPins { pin $net metal5 $trunkx($net) [expr {$ybot - 0.15 + 0.3}] }
     foreach net $left y [list $ota::pinY(NA) -$ota::pinY(NA)] {
         hwire metal4 0.15 $trunkx($net) $y
