@@ -7,26 +7,28 @@ set otaRoot [file normalize [file join [file dirname [info script]] ..]]
 namespace eval ota {
     variable root $::otaRoot
     variable magdir [file join $::otaRoot build layout mag]
-    variable dev        ;# device name -> {model nets w l nf}
-    variable geo        ;# cell name -> parsed geometry
-    variable term       ;# "device pin" -> {x y row}
-    variable drops {}   ;# {net row x y}
-    variable rows       ;# row name -> dict
-    variable zone       ;# row name -> {y0 dir}
-    variable track      ;# "row net" -> y
-    variable trunkx     ;# net -> x
-    variable stubs {}   ;# {net x y} M4 stubs from a cap or resistor to the right trunk zone
-    variable avoid {}   ;# drop x positions of the facing row in a shared zone
-    variable zoneOf     ;# row name -> zone name, where two rows share one
-    # single-finger devices drawn in parallel fingers, to keep rows low
+    variable dev        ;# device -> {model nets params}
+    variable geo        ;# kit cell -> contacts, gate strap, bounding box
+    variable drops {}   ;# {net row x y}: one terminal's way down to its track
+    variable rows       ;# row -> x0 x1 wells starts
+    variable track      ;# zone,net -> y
+    variable trunkx     ;# net -> x of its Metal5 trunks
+    variable stubs {}   ;# {net x y}: a capacitor plate's way to its trunk
+    variable avoid {}   ;# {x track net} drops of the P row in the shared zone
+    variable zoneOf     ;# row -> zone, where two rows share one
+    variable band {}    ;# {y0 y1} of every row's devices
+    variable taken {}   ;# heights of capacitor stubs
+    variable pinY       ;# heights of the left-edge output pins
+    variable level      ;# heights fixed by the floorplan
+    variable target ""  ;# origin wanted for the next item of an aligned row
+    variable origin 0   ;# origin of the last item placed
+
+    # single-finger devices drawn as parallel fingers, to keep rows low
     variable fold [dict create XB3 2 XD0 4 XB5 2 XDC 2 XCB0 2 XCC0 2 XCC4 2 XCC5 2 XCC1 2 XCC2 2]
     # long resistors drawn as equal pieces in series
     variable pieces [dict create XRCN 3]
+    # source and drain stubs of a single-finger device
     variable stub 0.5
-    variable pinY       ;# heights of the left-edge pins
-    variable level      ;# heights the floorplan fixed
-    variable target ""  ;# origin wanted for the next item of an aligned row
-    variable origin 0   ;# origin of the last item placed
 }
 
 # ---------------------------------------------------------------- drawing helpers
@@ -187,8 +189,6 @@ proc ota::place {cell x y f name} {
 
 # ---------------------------------------------------------------- transistors
 
-# Draw one MOS with its diffusion's gate-side edge at y (f = 1: gate above).
-# Returns the x extent used.  Records drop points for D, G and S.
 # cell, finger count and drop offsets {dx net} of one MOS
 proc ota::plan {name {nets ""}} {
     variable dev
@@ -222,6 +222,8 @@ proc ota::plan {name {nets ""}} {
     return [dict create cell $cell nf $nf gi $gi rel $rel nets $nets ext $ext]
 }
 
+# Draw one MOS from x with its diffusion's gate-side edge at edge (f = 1:
+# gate above), record its drops and return its right end.
 proc ota::mos {name x edge f row {nets ""}} {
     variable drops
     variable geo
@@ -235,9 +237,7 @@ proc ota::mos {name x edge f row {nets ""}} {
     lassign $nets nd ngate ns
     set ox [expr {$x - $bx0 + $ext}]
     if {$ota::target ne ""} { set ox [expr {max($ox, $ota::target)}] }
-    set ox0 $ox
     while {![clear $ox $rel]} { set ox [expr {$ox + 0.1}] }
-    if {$ox - $ox0 > 0.05} { puts [format "shift %s %.2f %s" $name [expr {$ox - $ox0}] $rel] }
     set ota::origin $ox
     if {$edge eq "centre"} {
         set oy [expr {-$f * ([dict get $gm cy0] + [dict get $gm cy1]) / 2.0}]
@@ -245,7 +245,6 @@ proc ota::mos {name x edge f row {nets ""}} {
         set oy [expr {$edge - $f * [dict get $gm cy1]}]
     }
     place $cell $ox $oy $f $name
-    lassign $nets nd ngate ns
     set mid [expr {$oy + $f * ([dict get $gm cy0] + [dict get $gm cy1]) / 2.0}]
     set xs {}
     foreach c $cx { lappend xs [expr {$ox + $c}] }
@@ -357,17 +356,17 @@ proc ota::tap {kind net x edge f row h} {
 
 # ---------------------------------------------------------------- rows
 
-# A row is a list of items placed left to right from x0.  Items: a device
-# name, {dev NAME F} to set the gate side of one device in a centred row,
-# {tap n|p NET}, {gap UM}, {well NET} to open an N-well section.
+# A row is a list of items placed left to right from x0: a device name,
+# {dev NAME F} to set the gate side of one device in the centre row,
+# {tap n|p NET}, {gap UM}, {well NET} and {wellend} around an N-well
+# section, {res NAME}, {resgroup PIECE...} for pieces stacked across the row.
+# A row aligned to another starts each item no left of that row's item.
 proc ota::row {name x0 edge f items {h 0} {align {}}} {
     variable rows
     variable dev
     set x $x0
     set starts {}
     set wells {}
-    set top -1e9
-    set bottom 1e9
     foreach item $items {
         set kind [lindex $item 0]
         set ota::target ""
@@ -483,8 +482,6 @@ proc ota::itemNets {items {side 0}} {
 
 # ---------------------------------------------------------------- routing
 
-# Drops and tracks: every terminal of a row goes on M4 to its net's M3 track
-# in the row's own zone; zones of facing rows split one channel.
 # nets of first, then the rest of nets
 proc ota::lead {first nets} {
     return [concat $first [lsearch -all -inline -not -regexp $nets "^([join $first |])\$"]]
@@ -509,16 +506,8 @@ proc ota::zoneTracks {row y0 dir nets} {
     return [expr {$y0 + $dir * $y}]
 }
 
-proc ota::rowNets {row} {
-    variable drops
-    set nets {}
-    foreach d [lsort -real -index 2 $drops] {
-        lassign $d net r
-        if {$r eq $row && $net ni $nets} { lappend nets $net }
-    }
-    return $nets
-}
-
+# Every terminal goes down on Metal4 to its net's Metal3 track in its row's
+# zone; nets in more than one zone meet on a Metal5 trunk.
 proc ota::route {} {
     variable zoneOf
     variable drops
@@ -716,7 +705,6 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
     zoneTracks NB [expr {-$eNA - 1.5}] -1 [concat [lsearch -all -inline -not -exact [itemNets $NB] VSS] VSS]
     set naEnd [expr {$eNA + 1.5 + $nN}]
     set ota::level [dict create cu $cu naEnd $naEnd hC $hC]
-    set ota::pinY(PA) [expr {$ePA + $wP / 2.0}]
     set ota::pinY(NA) [expr {$eNA - $wN / 2.0}]
 
     # top: bias and clamps facing the stage, then the supply header
@@ -736,7 +724,8 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
     set eLN [expr {$lEnd - 1.5}]
     set bottom [expr {$eLN - $wLN - 2.0}]
 
-    # place; the logic P row keeps its drops clear of the N row's
+    # place; the logic N row follows the P row item by item and keeps its
+    # drops clear of the P row's
     set xr 0
     foreach {name edge f items w} [list C centre 1 $C [expr {2 * $hC}] PA $ePA -1 $PA $wP \
             PB -$ePA 1 $PB $wP NA $eNA 1 $NA $wN NB -$eNA -1 $NB $wN BN $eBN -1 $BN $wBN \
@@ -753,8 +742,6 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
         }
         set xe [row $name $x0 $edge $f $items $w $align]
         set xr [expr {max($xr, $xe)}]
-        puts [format "row %-3s edge %7.2f w %5.2f x1 %6.2f nets %d" $name \
-            [expr {$edge eq "centre" ? 0 : $edge}] $w $xe [llength [itemNets $items]]]
         if {$edge eq "centre"} {
             set ya [expr {-$hC - 0.6}]
             set yb [expr {$hC + 0.6}]
@@ -807,7 +794,7 @@ proc ota::sharedOrder {LP LN} {
             foreach other $left { if {$other ne $net && $net in $below($other)} { set ok 0; break } }
             if {$ok} { set next $net; break }
         }
-        if {$next eq ""} { set next [lindex $left 0]; puts "sharedOrder: cycle at $next" }
+        if {$next eq ""} { set next [lindex $left 0] }
         lappend placed $next
         set left [lsearch -all -inline -not -exact $left $next]
     }
@@ -853,13 +840,11 @@ proc ota::freeY {want} {
 
 proc ota::build {} {
     variable dev
-    variable track
     variable rows
     variable track
     variable trunkx
     variable drops
     variable stubs
-    variable root
     variable taken {}
 
     file mkdir $ota::magdir
@@ -896,7 +881,6 @@ proc ota::build {} {
         XSS4N XSP1N XSP2N XSP3N {tap p VSS}]
 
     lassign [floorplan $C $PA $PB $NA $NB $BN $LP $LN] x0 xr bottom top
-    puts "core x $x0 .. $xr, y $bottom .. $top"
 
     # ------------------------------------------------------------ guard ring
     # substrate ring around the stage, its long sides under the VSS tracks
@@ -970,7 +954,6 @@ proc ota::build {} {
         set x [expr {$x + ($net in $power ? 1.6 : 0.7)}]
     }
     set xmax [expr {$x + 0.5}]
-    puts "right trunks: [llength $right], cell width $xmax"
 
     # ------------------------------------------------------------ wiring
     set tys [route]
