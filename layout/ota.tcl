@@ -44,13 +44,14 @@ proc ota::rect {layer x0 y0 x1 y1} {
 
 # one via centred on x y; its pads are long along dir (h or v), which keeps
 # every pad above the minimum metal area
-proc ota::via {n x y {dir v}} {
-    set lo [lindex {- metal1 metal2 metal3 metal4} $n]
-    set hi [lindex {- metal2 metal3 metal4 metal5} $n]
-    set a [expr {$dir eq "v" ? 0.13 : 0.26}]
-    set b [expr {$dir eq "v" ? 0.28 : 0.14}]
-    rect $lo [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-    rect $hi [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+proc ota::via {n x y {dir v} {updir ""}} {
+    if {$updir eq ""} { set updir $dir }
+    foreach layer [list [lindex {- metal1 metal2 metal3 metal4} $n] [lindex {- metal2 metal3 metal4 metal5} $n]] \
+            d [list $dir $updir] {
+        set a [expr {$d eq "v" ? 0.13 : 0.26}]
+        set b [expr {$d eq "v" ? 0.28 : 0.14}]
+        rect $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    }
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -542,7 +543,8 @@ proc ota::route {} {
                 if {[slot $net] > 0.5} {
                     powerStack $tx $track($key)
                 } else {
-                    stack 3 5 $tx $track($key) h
+                    via 3 $tx $track($key) h v
+                    via 4 $tx $track($key) v
                 }
             }
             lappend tys($net) $track($key)
@@ -554,7 +556,7 @@ proc ota::route {} {
         lassign $s net x y
         set tx [lindex $trunkx($net) end]
         hwire metal4 $tx $x $y
-        via 4 $tx $y h
+        via 4 $tx $y h v
         via 4 $x $y h
         lappend tys($net) $y
     }
@@ -681,7 +683,7 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
     variable zoneOf
     variable band {}
 
-    set x0 6.0
+    set x0 4.5
 
     # centre row and its two zones
     set hC [expr {[maxWidth $C] / 2.0}]
@@ -951,7 +953,7 @@ proc ota::build {} {
     foreach net $right {
         if {$net in $power} { set x [expr {$x + 0.8}] }
         set trunkx($net) $x
-        set x [expr {$x + ($net in $power ? 1.6 : 0.7)}]
+        set x [expr {$x + ($net in $power ? 1.6 : 0.55)}]
     }
     set xmax [expr {$x + 0.5}]
 
