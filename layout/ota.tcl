@@ -786,7 +786,8 @@ proc ota::sharedOrder {LP LN} {
             }
         }
     }
-    # Kahn's order: a net goes in once every net above it is in
+    # Kahn's order: a net goes in once every net above it is in; a cycle is
+    # broken at its first net, and the N row then steps aside where needed
     set placed {}
     set left $shared
     while {[llength $left]} {
