@@ -23,6 +23,8 @@ namespace eval ota {
     variable target ""  ;# origin wanted for the next item of an aligned row
     variable origin 0   ;# origin of the last item placed
 
+    # capacitor and output nets of the CMFB, kept apart from switch controls
+    variable cmfbNets {VC VCB VCM RTA RBA RTB RBB STA STB OUTP OUTN}
     # single-finger devices drawn as parallel fingers, to keep rows low
     variable fold [dict create XB3 2 XD0 4 XB5 2 XDC 2 XCB0 2 XCC0 2 XCC4 2 XCC5 2 XCC1 2 XCC2 2]
     # long resistors drawn as equal pieces in series
@@ -801,11 +803,20 @@ proc ota::sharedOrder {LP LN} {
         lappend placed $next
         set left [lsearch -all -inline -not -exact $left $next]
     }
+    # Switch controls above, CMFB capacitor and output nets below, one spare
+    # slot between them: the capacitor nodes float for part of each cycle,
+    # and an edge coupled into them shifts the output common mode.
+    set controls {}
+    set quiet {}
+    foreach net $placed {
+        if {$net in $ota::cmfbNets} { lappend quiet $net } else { lappend controls $net }
+    }
     set order {}
     foreach net $pn { if {$net ni $nn} { lappend order $net } }
-    set order [concat $order $placed]
-    foreach net $nn { if {$net ni $pn} { lappend order $net } }
-    return $order
+    set order [concat $order $controls - - $quiet]
+    set under [lsearch -all -inline -exact $nn VSS]
+    foreach net $nn { if {$net ni $pn && $net ne "VSS"} { lappend under $net } }
+    return [concat $order $under]
 }
 
 # true when no drop of another net passes within 0.7 um of x at height y
@@ -874,14 +885,14 @@ proc ota::build {} {
         XPD13 XPD3 XPD6 XPD15 XPD19 XPD22 XPD23 {tap p VSS}]
     set BN [list {well VDDA} {tap n VDDA} XHD {tap n VDDA} {wellend} {gap 1.5} {tap p VSS} \
         XB0 XB1 XB1Q XB9 XB5 XD0 XCB1 XCB2 XCC4 XCC1 XCC2 XCC5 XCC3 \
-        XPD0 XPD1 XPD4 XPD7 XPD8 XPD9 XPD10 XPD11 XPD16 XPD17 XPD24 XPD25 XPD26 XPD27 XPD28 \
+        XPD0 XPD1 XPD4 XPD7 XPD8 XPD9 XPD10 XPD11 XPD16 XPD17 XPD24 XPD25 XPD27 XPD28 \
         {tap p VSS}]
     set LP [list {well VDDA} {tap n VDDA} XL0 XL1 XL4 XL6 XL7 XL10 XL11 XL30 XL14 XL15 XL18 \
         XL12 XL20 XL21 XL24 XL26 XSA1P XSA2P XSB1P XSB2P XSA3P XSA4P XSB3P XSB4P XSS1P XSS2P \
         XSS3P XSS4P XSP1P XSP2P XSP3P {tap n VDDA} {wellend}]
     set LN [list {tap p VSS} XL2 XL3 XL5 XL8 XL9 XL28 XL29 XL31 XL16 XL17 XL19 XL13 XL22 \
         XL23 XL25 XL27 XSA1N XSA2N XSB1N XSB2N XSA3N XSA4N XSB3N XSB4N XSS1N XSS2N XSS3N \
-        XSS4N XSP1N XSP2N XSP3N {tap p VSS}]
+        XSS4N XSP1N XSP2N XSP3N XPD26 {tap p VSS}]
 
     lassign [floorplan $C $PA $PB $NA $NB $BN $LP $LN] x0 xr bottom top
 
@@ -944,7 +955,22 @@ proc ota::build {} {
         if {$net in $left} continue
         if {$n > 1 || $net in $bottomPins || $net in $power} { lappend right $net }
     }
-    set right [concat [lsort [lsearch -all -inline -not -regexp $right {^(VSS|VDDI|VDDA)$}]] $power]
+    # Trunks from the core outwards: logic, then bias, CMFB and signal nets,
+    # with the supplies between the groups as shields.
+    set logic {}
+    set bias {}
+    set analog {}
+    foreach net [lsort $right] {
+        if {$net in $power} continue
+        if {$net in {P1 P2 PD RDY PRE PREB ACT ACTB R RB S SB TIE SEN P1A P2B}} {
+            lappend logic $net
+        } elseif {$net in $ota::cmfbNets || $net in {FA FB PA PB X1A X1B ZA ZB TAIL}} {
+            lappend analog $net
+        } else {
+            lappend bias $net
+        }
+    }
+    set right [concat $logic VDDA $bias VSS $analog VDDI]
     set k 0
     foreach net $left {
         set trunkx($net) [expr {1.0 + 0.8 * $k}]
