@@ -25,8 +25,10 @@ namespace eval ota {
 
     # capacitor and output nets of the CMFB, kept apart from switch controls
     variable cmfbNets {VC VCB VCM RTA RBA RTB RBB STA STB OUTP OUTN}
-    # single-finger devices drawn as parallel fingers, to keep rows low
-    variable fold [dict create XB3 2 XD0 4 XB5 2 XDC 2 XCB0 2 XCC0 2 XCC4 2 XCC5 2 XCC1 2 XCC2 2]
+    # Single-finger devices drawn as parallel fingers.  None are: the CMFB sink
+    # diode XD0 folded into 4 um fingers shifted its mirror ratio to M7 enough
+    # to move VC by 0.1 V and take the CMFB phase margin from 68 to 43 deg.
+    variable fold [dict create]
     # long resistors drawn as equal pieces in series
     variable pieces [dict create XRCN 3]
     # source and drain stubs of a single-finger device
@@ -872,7 +874,7 @@ proc ota::build {} {
     # ------------------------------------------------------------ rows
     set C [list {well TAIL} {tap n TAIL} {dev XDUM_1 1} {dev XM1A_1 1} {dev XM1B_1 -1} \
         {dev XM1B_2 -1} {dev XM1A_2 1} {dev XDUM_2 1} {tap n TAIL} {wellend} {gap 4.0} \
-        {well VDDI} {tap n VDDI} {dev XM0 1} {dev XB2 -1} {dev XB3 1} {tap n VDDI} {wellend}]
+        {well VDDI} {tap n VDDI} {dev XM0 1} {dev XB2 -1} {tap n VDDI} {wellend}]
     # Every matched pair is split in halves and crossed over the centre line:
     # A then B above it, B then A below it at the same places.
     set PA [list {well VDDI} {tap n VDDI} XM2A_1 XM2B_1 XM3A_1 XM3B_1 XM9A_1 XM9B_1 \
@@ -883,7 +885,8 @@ proc ota::build {} {
         XPD12 XPD2 XPD5 XPD14 XPD18 XPD20 XPD21 {tap p VSS}]
     set NB [list {tap p VSS} XM7B_2 XM7A_2 XM5B_2 XM5A_2 XM11B_2 XM11A_2 \
         XPD13 XPD3 XPD6 XPD15 XPD19 XPD22 XPD23 {tap p VSS}]
-    set BN [list {well VDDA} {tap n VDDA} XHD {tap n VDDA} {wellend} {gap 1.5} {tap p VSS} \
+    set BN [list {well VDDA} {tap n VDDA} XHD {tap n VDDA} {wellend} {gap 4.0} \
+        {well VDDI} {tap n VDDI} XB3 {tap n VDDI} {wellend} {gap 1.5} {tap p VSS} \
         XB0 XB1 XB1Q XB9 XB5 XD0 XCB1 XCB2 XCC4 XCC1 XCC2 XCC5 XCC3 \
         XPD0 XPD1 XPD4 XPD7 XPD8 XPD9 XPD10 XPD11 XPD16 XPD17 XPD24 XPD25 XPD27 XPD28 \
         {tap p VSS}]
