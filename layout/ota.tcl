@@ -811,7 +811,7 @@ proc ota::sharedOrder {LP LN} {
     set controls {}
     set quiet {}
     foreach net $placed {
-        if {$net in $ota::cmfbNets} { lappend quiet $net - } else { lappend controls $net }
+        if {$net in $ota::cmfbNets} { lappend quiet $net } else { lappend controls $net }
     }
     set order {}
     foreach net $pn { if {$net ni $nn} { lappend order $net } }
@@ -979,13 +979,11 @@ proc ota::build {} {
         set trunkx($net) [expr {1.0 + 0.8 * $k}]
         incr k
     }
-    # CMFB trunks get 1.5 um of pitch: their coupling costs CMFB phase margin
     set x [expr {$xz + 1.0}]
     foreach net $right {
         if {$net in $power} { set x [expr {$x + 0.8}] }
-        if {$net in $ota::cmfbNets} { set x [expr {$x + 0.5}] }
         set trunkx($net) $x
-        set x [expr {$x + ($net in $power ? 1.6 : ($net in $ota::cmfbNets ? 1.0 : 0.55))}]
+        set x [expr {$x + ($net in $power ? 1.6 : 0.55)}]
     }
     set xmax [expr {$x + 0.5}]
 
