@@ -14,6 +14,7 @@ namespace eval ota {
     variable track      ;# zone,net -> y
     variable trunkx     ;# net -> x of its Metal5 trunks
     variable stubs {}   ;# {net x y}: a capacitor plate's way to its trunk
+    variable lines {}   ;# {net layer x y}: a line along the centre line to its trunk
     variable avoid {}   ;# {x track net} drops of the P row in the shared zone
     variable zoneOf     ;# row -> zone, where two rows share one
     variable band {}    ;# {y0 y1} of every row's devices
@@ -519,6 +520,7 @@ proc ota::route {} {
     variable track
     variable trunkx
     variable stubs
+    variable lines
     array set span {}
     foreach d $drops {
         lassign $d net row x y
@@ -564,7 +566,98 @@ proc ota::route {} {
         via 4 $x $y h
         lappend tys($net) $y
     }
+    foreach l $lines {
+        lassign $l net layer x y
+        set tx [lindex $trunkx($net) end]
+        hwire metal$layer $tx $x $y
+        stack $layer 5 $tx $y
+        lappend tys($net) $y
+    }
     return [array get tys]
+}
+
+# ---------------------------------------------------------------- stage-1 reset
+
+# XX1N and XX1P lie across the centre line, turned so that drain (X1A) faces
+# up and source (X1B) down, and X1A and X1B reach them as mirror images on
+# TopMetal1 from the Miller capacitors' top plates.  S, SB and the well's
+# VDDA come along the centre line itself, stacked on Metal4, Metal3 and
+# Metal2, so both sides see the same edges.  xm is the x of the TopMetal1
+# drops, the top plates' TopMetal1 is joined from xc, and xring is the
+# centre of the guard ring's right side.
+proc ota::resetSwitches {xm xc xring} {
+    variable dev
+    variable geo
+    variable stubs
+    variable lines
+    set yl 2.2
+    set xn [expr {$xm - 2.0}]
+    set xp [expr {$xm + 2.0}]
+
+    foreach name {XX1N XX1P} x [list $xn $xp] {
+        lassign $dev($name) model nets params
+        set cell [mosCell $model [dict get $params w] [dict get $params l] 1]
+        set gm $geo($cell)
+        load ota
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [g $x] 0um 90
+        identify $name
+
+        # drain and source rows, at y = -x of the cell's contact columns
+        lassign [dict get $gm cx] cd cs
+        foreach c [list $cd $cs] sign {1 -1} {
+            set yc [expr {-$c}]
+            via 2 [expr {$x - 0.1}] $yc h
+            vwire metal3 [expr {$x - 0.1}] [expr {$sign * 0.4}] [expr {$sign * $yl}] 0.26
+        }
+
+        # gate: Metal1 along the centre line, out of the poly contact
+        set xg [expr {$x + ([dict get $gm gy0] + [dict get $gm gy1]) / 2.0}]
+        set gp [expr {$x + [dict get $gm gy1] + 0.55}]
+        rect metal1 $xg -0.15 [expr {$gp + 0.25}] 0.15
+        set gate [lindex $nets 1]
+        if {$model eq "sg13_lv_nmos"} {
+            stack 1 4 $gp 0 h
+            lappend lines [list $gate 4 $gp 0]
+        } else {
+            stack 1 3 $gp 0 h
+            lappend lines [list $gate 3 $gp 0]
+
+            # well tie beyond the gate, the well widened to take it
+            set xt [expr {$gp + 0.8}]
+            rect ntap [expr {$xt - 0.07}] -0.57 [expr {$xt + 0.67}] 0.57
+            rect ntapc $xt -0.5 [expr {$xt + 0.6}] 0.5
+            rect metal1 [expr {$xt - 0.05}] -0.55 [expr {$xt + 0.65}] 0.55
+            via 1 [expr {$xt + 0.3}] 0
+            lappend lines [list [lindex $nets 3] 2 [expr {$xt + 0.3}] 0]
+            # Keep the well over 2.28 um high: a narrower well with a tie
+            # in it is read back as a pnpMPA.
+            lassign [dict get $gm bbox] bx0 by0 bx1 by1
+            rect nwell [expr {$x + $by0}] -1.4 [expr {$xt + 1.1}] 1.4
+
+            # substrate tie for XX1N, on Metal1 to the guard ring
+            set xs [expr {$xt + 1.8}]
+            rect ptap [expr {$xs - 0.07}] -0.57 [expr {$xs + 0.67}] 0.57
+            rect ptapc $xs -0.5 [expr {$xs + 0.6}] 0.5
+            rect metal1 [expr {$xs - 0.05}] -0.55 [expr {$xs + 0.65}] 0.55
+            hwire metal1 [expr {$xs + 0.3}] $xring 0
+        }
+    }
+
+    # X1A above and X1B below: a Metal3 bar over both drains, then up to
+    # TopMetal1 and along it to the top plate
+    foreach net {X1A X1B} sign {1 -1} {
+        set yt ""
+        foreach s $stubs { if {[lindex $s 0] eq $net} { set yt [lindex $s 2] } }
+        set y [expr {$sign * $yl}]
+        hwire metal3 [expr {$xn - 0.1}] [expr {$xp - 0.1}] $y 0.3
+        stack 3 5 $xm $y
+        set yv [expr {$sign * ($yl + 0.7)}]
+        rect metal5 [expr {$xm - 0.31}] $y [expr {$xm + 0.31}] [expr {$yv + $sign * 0.31}]
+        rect via5 [expr {$xm - 0.31}] [expr {$yv - 0.31}] [expr {$xm + 0.31}] [expr {$yv + 0.31}]
+        rect metal6 [expr {$xm - 0.82}] [expr {$yv - $sign * 0.82}] [expr {$xm + 0.82}] $yt
+        rect metal6 $xc [expr {$yt - 0.9}] [expr {$xm + 0.82}] [expr {$yt + 0.9}]
+    }
 }
 
 # ---------------------------------------------------------------- passives
@@ -861,6 +954,7 @@ proc ota::build {} {
     variable trunkx
     variable drops
     variable stubs
+    variable lines {}
     variable taken {}
 
     file mkdir $ota::magdir
@@ -941,6 +1035,10 @@ proc ota::build {} {
         mim [string map {A B} $name] $x -$y [freeY -$ya] [freeY -$yb] $xz
     }
 
+    # ------------------------------------------------------------ stage-1 reset
+    # beside the Miller capacitors' X1 plates, on the centre line
+    resetSwitches [expr {$xmiller + $hm + 3.6}] [expr {$xmiller + $hm - 2.0}] [expr {$xb - 0.37}]
+
     # ------------------------------------------------------------ trunks
     set zones [dict create]
     foreach d $drops {
@@ -949,6 +1047,7 @@ proc ota::build {} {
         dict lappend zones $net $row
     }
     foreach s $stubs { dict lappend zones [lindex $s 0] stub }
+    foreach l $lines { dict lappend zones [lindex $l 0] line }
     set left {OUTP OUTN}
     set bottomPins {VCM IBIAS P1 P2 PD RDY}
     set power {VSS VDDI VDDA}
