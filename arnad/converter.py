@@ -51,30 +51,24 @@ CLK_FALL_NS = 0.75 * PERIOD_NS
 # 2.9 ns) and the other phase's OTA step. A breakpoint every half nanosecond
 # over the first 16 ns after each edge, twice the slowest of those delays,
 # holds the step short wherever a node can snap. Outside the windows the
-# relaxed tolerances take steps of up to 10 ns through the amplification tails.
+# relaxed tolerances take steps of up to 5 ns (the print step) through the
+# amplification tails.
 SWITCHING_WINDOW_NS = 16.0
 BREAKPOINT_STEP_NS = 0.5
 
 # A run that stops on 'timestep too small' is run once more at the steady
 # settings, whose trtol of 1 stopped at other edges in the trials. Every
 # setting factors with KLU. With Sparse 1.3 the slow_cold decks stopped
-# ('cause unrecorded', or trouble at VREFP) while RDY rose, at reltol 1e-4 as
-# well; KLU ran the same decks through.
+# ('cause unrecorded', or trouble at VREFP) while RDY rose; with KLU they
+# still can, at an edge that moves with the run's own step history.
 SOLVER = ".options klu"
-#
-# Between the windows the step is held to 10 ns. With the default of a
-# fiftieth of the run, a step of about 200 ns reached RDY's rise at slow_cold
-# and the run stopped there with trouble at VREFP.
 SETTINGS = {
-    "tight": {"options": f"{SOLVER}\n.options trtol=1", "breakpoints": False, "max_step": ""},
-    "fast": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=3", "breakpoints": True,
-             "max_step": " 0 10n"},
-    "steady": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=1", "breakpoints": True,
-               "max_step": " 0 10n"},
+    "tight": {"options": f"{SOLVER}\n.options trtol=1", "breakpoints": False},
+    "fast": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=3", "breakpoints": True},
+    "steady": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=1", "breakpoints": True},
 }
 # At slow_cold either of the relaxed settings can still stop with trouble at
-# VREFP, at an edge that moves with the run's own step history, so the tight
-# settings are the last resort.
+# VREFP, so the tight settings are the last resort.
 FALLBACK = {"fast": "steady", "steady": "tight"}
 
 
@@ -132,7 +126,7 @@ def deck_text(title, header, netlist, params, stop, control, settings="fast"):
 {breaks}
 .control
 save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch {lines}
-tran 5n {stop:.6e}{chosen["max_step"]}
+tran 5n {stop:.6e}
 set wr_singlescale
 set wr_vecnames
 wrdata {LINE_RECORD} {lines}

@@ -307,16 +307,15 @@ deck. .noise still needs Sparse.
 
 KLU alone did not hold. With the encoder out of the deck (section 39) and the
 new OTA, the fast run of the other phase stopped at 454 ns, again with trouble
-at VREFP as RDY rose, while the same deck cut to 0.6 us ran through. The
-default step limit is a fiftieth of the run, about 200 ns, and the long step
-that reached RDY's rise was the one that failed. The fast and steady settings
-now hold the step to 10 ns outside the clock-edge windows, and that deck then
-ran past RDY's rise but stopped at 2.128 us, 2.7 ns after a CLK rise, with
-trouble at VREFP again. The ladder resistors' models warned there of a
-voltage above their 9.9e9 V limit, so a Newton iterate diverged on a ladder
-node, and 10 pF of decoupling on the reference nets in a copy did not
-prevent it. The cause is not isolated, so a run that stops at the steady
-settings now runs once more at the tight ones.
+at VREFP as RDY rose, and in a copy that held the step to 10 ns it ran past
+RDY's rise but stopped at 2.128 us, 2.7 ns after a CLK rise. (The default
+largest step is the 5 ns print step, so the 10 ns copy was no tighter, and
+the two stops only show how the failing edge moves with the step history.)
+The ladder resistors' models warned there of a voltage above their 9.9e9 V
+limit, so a Newton iterate diverged on a ladder node, and 10 pF of decoupling
+on the reference nets in a copy did not prevent it. The cause is not
+isolated, so a run that stops at the steady settings now runs once more at
+the tight ones.
 
 ## 38. The OTA's first stage remembers the last residue
 

@@ -4,13 +4,15 @@
 
 The whole converter is about 1,900 PSP transistors. Its encoder runs afterwards in Icarus (tb/encoder_replay.sv) on the run's CLK, reset, PD and thermometer lines, each crossed at 0.55 V as a bridge would, and writes the code record. Each CLK edge sets off the phase buffers, the switch drivers and the comparators' regeneration, and at the tight settings it drew about 550 time points, so one conversion cost about 360 CPU s. The converter decks (arnad/converter.py) therefore run at the fast settings below, and fall back to the steady settings if a run stops on 'timestep too small', and from those to the tight ones. The retries figure of the adc and wakeup benches counts such fallbacks.
 
-| Settings | reltol | trtol | Breakpoints | Largest step |
-|---|---|---|---|---|
-| tight | 1e-4 | 1 | none | a fiftieth of the run |
-| fast | 1e-3 | 3 | every 0.5 ns over the 16 ns after each CLK edge | 10 ns |
-| steady | 1e-3 | 1 | as fast | 10 ns |
+| Settings | reltol | trtol | Breakpoints |
+|---|---|---|---|
+| tight | 1e-4 | 1 | none |
+| fast | 1e-3 | 3 | every 0.5 ns over the 16 ns after each CLK edge |
+| steady | 1e-3 | 1 | as fast |
 
-Every setting factors the matrix with KLU (`.options klu`). With Sparse 1.3, which ngspice selects by default here, the slow_cold decks stopped while RDY rose, and with KLU they still did after a step of about 200 ns (doc/failures.md, section 37). With the encoder in the deck through d_cosim, as the trials and the comparison of sections 2 and 3 were run, XSPICE held trtol at 1 unless xtrtol set it, and at slow_cold the fast settings still stopped 2.7 ns after a CLK rise, where the same deck without the encoder ran through (section 39). The encoder drives nothing analog, so replaying it on the finished run's lines gives it the same inputs at the same times.
+The largest step is ngspice's default, the 5 ns print step.
+
+Every setting factors the matrix with KLU (`.options klu`). With Sparse 1.3, which ngspice selects by default here, the slow_cold decks stopped while RDY rose, and with KLU they still can (doc/failures.md, section 37). With the encoder in the deck through d_cosim, as the trials and the comparison of sections 2 and 3 were run, XSPICE held trtol at 1 unless xtrtol set it, and at slow_cold the fast settings still stopped 2.7 ns after a CLK rise, where the same deck without the encoder ran through (section 39). The encoder drives nothing analog, so replaying it on the finished run's lines gives it the same inputs at the same times.
 
 The breakpoints come from a bench-only PWL source on a node of its own. The 16 ns window is twice the slowest delay of the clock generator (a 5.8 ns lead of Px behind PxE and 2.9 ns of non-overlap at slow_cold), so it covers every corner without depending on one corner's timing. The gear method and the kit's models are as in every other bench.
 
