@@ -129,6 +129,9 @@ XLN7  outn vcm cap_cmim w=10u l=10u
 XLN8  outn vcm cap_cmim w=10u l=10u
 
 .control
+* The probes name the schematic's devices. arnad/ota_bench.py runs this deck
+* with each moved to the netlist's instance of the same model, gate, bulk and
+* drain-source pair, because an extraction renames and splits the devices.
 save v(outp) v(outn) v(sump) v(sumn) v(vcm) i(vdda) i(vddo)
 + @n.xota.xm0.nsg13_lv_pmos[vds] @n.xota.xm0.nsg13_lv_pmos[vdss]
 + @n.xota.xm1a.nsg13_lv_pmos[vds] @n.xota.xm1a.nsg13_lv_pmos[vdss]
