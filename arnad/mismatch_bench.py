@@ -330,7 +330,10 @@ def banks_stimulus(netlist_text):
                 f"* {bank} {instance}, T{bit}",
                 f"XW{name} {q} 0 cparasitic c=10f",
                 f"V0{name} u0_{name} 0 {start:.6f}",
-                f"RU{name} u_{name} u0_{name} 1g",
+                # 10 Mohm: through 1 Gohm the operating point left the outer
+                # searches 0.19 V short of their start; 10 ms of leak still
+                # moves u by under 20 uV over the search
+                f"RU{name} u_{name} u0_{name} 10meg",
                 f"CU{name} u_{name} 0 1n",
                 f"BU{name} 0 u_{name} I = -1n*v(rate)*(2*v({q})/{{vddd}}-1)",
                 f"BP{name} p_{name} 0 V = {{vcm}} + v(u_{name})/2",

@@ -752,7 +752,8 @@ for cell in layout.each_cell():
         cell.shapes(block).insert(box.enlarged(int(0.2 / layout.dbu)))
 layout.write(sys.argv[1])
 }
-    exec $::env(PYTHON_EXE) -c $script $path
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec $python -c $script $path
 }
 
 # ---------------------------------------------------------------- floorplan
