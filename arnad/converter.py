@@ -67,9 +67,10 @@ SETTINGS = {
     "fast": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=3", "breakpoints": True},
     "steady": {"options": f"{SOLVER}\n.options reltol=1e-3 trtol=1", "breakpoints": True},
 }
-# At slow_cold either of the relaxed settings can still stop with trouble at
-# VREFP, so the tight settings are the last resort.
-FALLBACK = {"fast": "steady", "steady": "tight"}
+# A third attempt at the tight settings would cost up to an hour of one core
+# at slow_cold, more than CI's time allows, so a run that stops twice gives
+# no figure.
+FALLBACK = {"fast": "steady"}
 
 
 def settings_name():

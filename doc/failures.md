@@ -314,8 +314,9 @@ the two stops only show how the failing edge moves with the step history.)
 The ladder resistors' models warned there of a voltage above their 9.9e9 V
 limit, so a Newton iterate diverged on a ladder node, and 10 pF of decoupling
 on the reference nets in a copy did not prevent it. The cause is not
-isolated, so a run that stops at the steady settings now runs once more at
-the tight ones.
+isolated. A third attempt at the tight settings would cost up to an hour of
+one core at slow_cold, so a run that stops at both settings gives no figure
+and its row stays listed.
 
 ## 38. The OTA's first stage remembers the last residue
 

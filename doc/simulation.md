@@ -2,7 +2,7 @@
 
 ## 1. Converter decks
 
-The whole converter is about 1,900 PSP transistors. Its encoder runs afterwards in Icarus (tb/encoder_replay.sv) on the run's CLK, reset, PD and thermometer lines, each crossed at 0.55 V as a bridge would, and writes the code record. Each CLK edge sets off the phase buffers, the switch drivers and the comparators' regeneration, and at the tight settings it drew about 550 time points, so one conversion cost about 360 CPU s. The converter decks (arnad/converter.py) therefore run at the fast settings below, and fall back to the steady settings if a run stops on 'timestep too small', and from those to the tight ones. The retries figure of the adc and wakeup benches counts such fallbacks.
+The whole converter is about 1,900 PSP transistors. Its encoder runs afterwards in Icarus (tb/encoder_replay.sv) on the run's CLK, reset, PD and thermometer lines, each crossed at 0.55 V as a bridge would, and writes the code record. Each CLK edge sets off the phase buffers, the switch drivers and the comparators' regeneration, and at the tight settings it drew about 550 time points, so one conversion cost about 360 CPU s. The converter decks (arnad/converter.py) therefore run at the fast settings below, and fall back once to the steady settings if a run stops on 'timestep too small'. The retries figure of the adc and wakeup benches counts such fallbacks.
 
 | Settings | reltol | trtol | Breakpoints |
 |---|---|---|---|
