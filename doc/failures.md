@@ -390,3 +390,35 @@ input now loads its source with 56 to 82 fF, against 45 to 52 fF before and
 the 10 fF that the OTA, residue and mismatch benches had assumed, and those
 benches now load the MDAC and SHA outputs with 1.1 pF per side for SUBADC
 and 1.2 pF for the flash.
+
+## 41. Drawing MDAC1
+
+The drawn OTA, array and MDAC1 pass the kit's DRC and match their
+schematics. The faults met on the way, each found by a check:
+
+- Metal painted over a via afterwards replaces the via in Magic, which left
+  OUTP, OUTN, SUMP, SUMN, PA and VCM open between the array and the OTA. Every
+  via cut is now painted last.
+- Magic writes rppd without the EXTBlock layer (111/0), and in a later GDS of
+  the same session also without pSD, so LVS found no resistor. A KLayout pass
+  after each GDS is written adds both over every rppd body.
+- An early array ran OUTP beside SUMN's drop: 1.43 fF from SUMN to OUTP
+  against 0.41 fF from SUMP to OUTN. That stray feedback raised the residue
+  gain by about 0.6 % and hid the finite-gain error (0.10 LSB of static error
+  at typical against 0.40 on the schematic). The outputs now leave left of
+  the summing drops with a grounded line between, and the strays are below
+  0.24 fF.
+- Folding the OTA's sink diode XD0 into 4 um fingers changed its ratio to the
+  sinks' 10 um fingers: VC moved from 0.620 to 0.727 V and the CMFB margin
+  fell from 68 to 43 deg. Every single-finger device is now drawn as written.
+- The CMFB nets carry 60 to 125 fF of wiring against 198 fF capacitors, and
+  the drawn OTA's CMFB margin is 37.5 deg at typical against 68 on the
+  schematic (with the old comparator load). Removing that wiring in a copy
+  gave 62.5 deg. It is listed with the margin of section 40.
+- Magic's cap generator limits a side to 30 um unless told otherwise, which
+  clamped the 44.7 um Miller capacitors. They are drawn with wmax and lmax of
+  75 um (MIM.g allows 5,625 um2).
+- The unit capacitors' summing lines carry about 62 fF per side against the
+  20 fF that the schematic estimated, half of it coupling between
+  neighbouring P and N top plates. A continuous shield raised it to 76 fF, so
+  the shield lies only under crossings.
