@@ -129,8 +129,9 @@ The table below lists where each part of the design is kept.
 | `cells/` | leaf cells, one SPICE subcircuit each: ota, sha_core, mdac_array, comparator, ladder, bias, clockgen, and mdac1 (array and OTA, the drawn first stage) |
 | `top/` | levels above the leaf cells: sha, subadc, flash, adc_core |
 | `rtl/encoder.sv` | thermometer decode, stage alignment, overlap and add, power-down synchroniser and VALID |
-| `tb/` | ngspice decks of the block benches, the whole-converter bench include and the encoder testbenches |
-| `arnad/` | Python: measurements, command benches (adc, wakeup, mismatch, over-range), encoder model, flow script, crossings runner |
+| `tb/` | ngspice decks of the block benches, the whole-converter bench include, the encoder testbenches and the encoder replay |
+| `layout/` | Magic Tcl scripts that draw ota, mdac_array and MDAC1 from the kit's generators, and the plot script of the layout picture |
+| `arnad/` | Python: measurements, command benches (adc, wakeup, mismatch, over-range, OTA), encoder model, flow script, crossings runner |
 | `model/` | the behavioural model: stage transfers, overlap and add, DNL and INL |
 | `flow/` | stock OpenROAD flow settings and STA script for the encoder |
 | `signoff/` | sign-off configurations (arnad, mdac1), the locked limits and the pending list |
@@ -151,7 +152,8 @@ The other targets below are run by hand and record their results.
 
 | Command | What it does |
 |---|---|
-| `make check` | tests and the whole sign-off run (CI) |
+| `make check` | tests, the layout and the whole sign-off run (CI) |
+| `make layout` | draws ota, mdac_array and MDAC1 with Magic into `build/layout/` |
 | `make adc` | the whole converter at typical, and `doc/spectrum_typ.png` |
 | `make settings-check` | the adc record at the tight and the fast simulator settings, compared decision by decision |
 | `make crossings` | block benches at the crossings of the ranges, the SHA's distortion and the over-range inputs, written to `doc/crossings.md` |
@@ -160,4 +162,5 @@ A single bench at a single corner is run while designing with
 `signoff sim signoff/arnad.toml BENCH --corner typ`.
 
 Packages: numpy, pytest and matplotlib from PyPI. ngspice, Icarus Verilog,
-OpenROAD and the IHP SG13G2 kit are used where the machine has them.
+Magic, KLayout's Python module, OpenROAD and the IHP SG13G2 kit are used where
+the machine has them.
