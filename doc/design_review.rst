@@ -222,10 +222,12 @@ The table below lists each case with its fix and the bench that covers it.
      - The whole converter cost about 360 CPU s a conversion, ten times the
        plan, and looser simulator settings stopped at a clock edge.
      - serious
-     - Breakpoints every nanosecond over the 16 ns after each CLK edge,
-       relaxed tolerances elsewhere, estimated wire loads on every gate
-       output, two runs of 16 codes for the SNDR record and a wake-up run
-       whose own tail gives the settled code.
+     - Breakpoints every half nanosecond over the 16 ns after each CLK edge,
+       relaxed tolerances elsewhere, KLU, the encoder replayed in Icarus
+       after the run instead of held in the deck, one retry at steadier
+       settings, estimated wire loads on every gate output, two runs of 16
+       codes for the SNDR record and a wake-up run whose own tail gives the
+       settled code.
      - cpu_s and cpu_per_us of ``adc`` and ``wakeup``, the CPU total printed
        by CI, the settings comparison in ``doc/simulation.md``
    * - LR-6
