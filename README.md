@@ -32,93 +32,117 @@ reaches the output at every corner.
 ## 2. Results
 
 The table below lists each row of the specification and of the project with
-its latest figure. Every figure comes from the schematic (transistor level,
-with junction areas and estimated wire loads on every gate output, switch
-driver and wire between blocks) unless it says otherwise, and names the run
-that made it. The rows still open are listed, with their reasons, in
-`signoff/pending`, which CI prints.
-
-The figures below come from the clean-clone run of `.ci/run` on commit
-c46b179 (the sign-off run of `signoff/arnad.toml` and `signoff/mdac1.toml`),
-all on the schematic, except where a row names another run.
+its latest figure. The figures come from the clean-clone run of `.ci/run` on
+commit cab95ee (the sign-off run of `signoff/arnad.toml` and
+`signoff/mdac1.toml`); later commits change only the pending list, the
+documents, the layout picture and the order in which `make check` runs the
+two configurations. In that run the OTA and the MDAC array are their
+drawings, extracted by Magic (capacitance only), and every other block is its
+schematic with junction areas and estimated wire loads on every gate output,
+switch driver and wire between blocks. The rows still open are listed, with
+their reasons, in `signoff/pending`, which CI prints.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| OTA DC gain, smallest over r = -1 to +1 (ota_gain) | >= 68 dB | 74.58 | 74.84 | 73.85 | met |
-| OTA headroom over the swing (ota_headroom) | >= 50 mV | 88.6 | 64.5 | 85.8 | met |
-| OTA output common mode from VCM (ota_cm_error) | <= 10 mV | 2.49 | 5.11 | 3.73 | met |
-| OTA phase margin (ota_stability) | >= 60 deg | 74.9 | 74.6 | 74.9 | met |
-| CMFB phase margin (cmfb_stability) | >= 45 deg | 67.6 | 52.6 | 69.9 | met |
+| OTA DC gain, smallest over r = -1 to +1 (ota_gain), drawn OTA | >= 68 dB | 74.31 | 74.64 | 73.49 | met |
+| OTA headroom over the swing (ota_headroom), drawn OTA | >= 50 mV | 74.1 | 63.4 | 68.6 | met |
+| OTA output common mode from VCM (ota_cm_error), drawn OTA | <= 10 mV | 15.1 | 9.7 | 20.5 | listed |
+| OTA phase margin (ota_stability), drawn OTA | >= 60 deg | 58.9 | 47.2 | 66.7 | listed |
+| CMFB phase margin (cmfb_stability), drawn OTA | >= 45 deg | -26.5 | -60.6 | -26.5 | listed |
 | Bias start-up (bias_startup) | <= 2 us | 0.978 | 1.050 | 0.973 | met |
-| Residue settling, six codes (residue_settling) | <= 0.1 % | 0.0029 | 0.052 | 0.0005 | met |
-| Settled residue against 8x - (c - 7) (residue_static_error) | <= 0.25 LSB | 0.397 | 0.371 | 0.404 | listed |
+| Residue settling, six codes (residue_settling) | <= 0.1 % | 0.0035 | 0.034 | 0.0009 | met |
+| Settled residue against 8x - (c - 7) (residue_static_error) | <= 0.25 LSB | 0.166 | 0.157 | 0.186 | met |
 | Flash decisions 5 mV from T9 (flash_decision) | 0 errors | 0 | 0 | 0 | met |
-| Flash decisions 5 mV from T1, T15 at VCM +/- 10 mV (flash_decision_outer) | 0 errors | 0 | 3 | 3 | listed |
-| Comparator offset, rms, 16 samples (comparator_offset) | <= 4 mV | | 104.2 | | listed |
+| Flash decisions 5 mV from T1, T15 at VCM +/- 10 mV (flash_decision_outer) | 0 errors | 0 | 0 | 0 | met |
+| Comparator offset, rms, 16 samples (comparator_offset) | <= 4 mV | | 2.60 | | met |
 | Phase non-overlap, min and max | 1 to 4 ns | 1.80 | 3.07, 3.08 | 1.20 | met |
 | Top-plate phase lead (phase_lead) | >= 3 ns | 4.25 | 6.18 | 3.39 | met |
 | Power-down current (pd_current) | <= 3 uA | | | 1.10 | met |
-| Power-down reference current | <= 1 uA | 0.036 | 0.003 | 0.866 | met |
+| Power-down reference current | <= 1 uA | 0.030 | 0.001 | 0.847 | met |
 | Power-down input current | <= 1 uA | 0.003 | 0.004 | 0.127 | met |
-| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 64.86 (SFDR 71.3) | no figure | 13.97 | typ met, listed |
-| Active power (active_power) | <= 6 mW | 3.39 | | | met |
-| Wake-up (wakeup) | <= 5 us | 2.50 | no figure | no figure | listed |
-| Mismatch yield, 40 samples (mismatch_yield) | >= 95 % | | 0 of 31 run | | listed |
+| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 61.47 (SFDR 65.8) | 64.56 (SFDR 70.2) | 61.74 (SFDR 68.0) | met |
+| Active power (active_power) | <= 6 mW | 3.65 | 2.18 | 5.91 | met |
+| Wake-up, both CLK levels (wakeup) | <= 5 us | 2.50 | 2.50 | 2.50 | met |
+| Wake-up stretch | <= 2 us | 2.50 | 2.50 | 2.50 | missed (stretch) |
+| Mismatch yield, 40 samples (mismatch_yield) | >= 95 % | | 9 of 11 that ran | | listed |
 | Encoder bench and reset test | 0, 0 | 0, 0 | | | met |
 | Flow violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 225.1, 0.383 | | | met |
-| MDAC1 residue settling, extracted (mdac1) | <= 0.1 % | not drawn | | | listed |
+| MDAC1 residue settling, drawn MDAC1 (mdac1) | <= 0.1 % | 0.0038 | run stops | 0.0012 | listed |
 | SNDR, model (sndr) | >= 56 dB | not built | | | listed |
 | Model against transistors (model_agreement) | <= 2 dB | not built | | | listed |
 
-At fast_hot the comparators of SUBADC1 sometimes keep the decision of the
-previous strobe when their input devices are driven far past threshold, so a
-few codes are hundreds of LSB off; at slow_cold the whole-converter decks stop
-on 'timestep too small' at both simulator settings. Both are described in
-`doc/failures.md` (sections 35 and 36) and listed. The converter's gain is
-about 3.7 % above nominal at typical (a -1 dBFS sine spans 473 codes of
-amplitude instead of 456), which costs no SNDR.
+The comparator's complementary preamplifier holds its offset to 2.60 mV rms
+and its outer thresholds within 1 mV of their place when the input common mode
+moves by 10 mV, and the converter no longer loses a decision under strong
+overdrive at fast_hot (61.7 dB there, against 14.0 dB with the previous
+cell). Each comparator input now loads its source with 56 to 82 fF, and the
+block benches load the OTA with that 1.1 pF per side. With that load the drawn
+OTA misses its common-mode rows and its phase margin at typ and slow_cold,
+because the switch-control lines S and SB and the CMFB nets carry more wiring
+than the schematic estimated (doc/failures.md, sections 40 and 41); the
+converter built with it still meets its SNDR and wake-up rows at every
+corner. Of the 40 mismatch samples, 29 give no figure, most of them on the
+bench's 0.5 mV limit of threshold bracketing (signoff/pending).
 
 The crossings of the ranges were run once outside CI with `make crossings`,
-whose record is `doc/crossings.md`: 45 of 55 rows are met there, the SHA's
-third harmonic at slow_cold through 200 ohm is -102.8 dBc, and DC inputs at
-+/-1.1 of full scale give 1023 and 0 and recover within 1 LSB. The misses (the
-OTA at ff, 1.08 V and 85 C, the CMFB margin at ss with fast passives, the
-residue's static error and the outer flash thresholds) are listed.
+whose record is `doc/crossings.md`, on the circuit before the present OTA
+reset switches and comparator: 45 of 55 rows were met there. They have not
+been run again.
 
 The spectrum below is that of an earlier circuit's 32 codes at typical
-(schematic, `signoff sim signoff/arnad.toml adc --corner typ` with the landed
-cells), written by `make adc` with `arnad/plot_spectrum.py`; it has not been
-redrawn for the present cells.
+(schematic, `signoff sim signoff/arnad.toml adc --corner typ` with the cells of
+that time), written by `make adc` with `arnad/plot_spectrum.py`; it has not
+been redrawn for the present cells.
 
 ![Spectrum at typical](doc/spectrum_typ.png)
+
+### Drawn MDAC1
+
+MDAC1 is drawn by `layout/mdac1.tcl`, which places the array of
+`layout/mdac_array.tcl` beside the OTA of `layout/ota.tcl`. The sixteen unit
+capacitors lie in one row inside a ring of dummy units, the two sides
+alternating about a common centroid, with the switch and driver slices below
+them. The figures below come from `signoff run signoff/mdac1.toml` in the same
+CI run: zero DRC errors and an LVS match for each of the three cells.
+
+| Cell | Area |
+|---|---|
+| ota | 24,146 um2 |
+| mdac_array | 32,044 um2 |
+| mdac1 | 80,871 um2 |
+
+The picture is written by `layout/plot.py` from `build/layout/mdac1.gds`.
+
+![MDAC1 layout](doc/mdac1_layout.png)
 
 ## 3. Simulation time
 
 The whole converter runs at the fast simulator settings of `doc/simulation.md`
-(breakpoints every 0.5 ns over the 16 ns after each CLK edge, reltol 1e-3,
-trtol 3), at 100 to 145 CPU s per microsecond of converter time in the runs
-that went through at once, against 320 to 360 at the tight settings, and falls
-back once to steadier settings if a run stops on 'timestep too small'. The adc record is two runs of 16 codes, and
-the wake-up bench is one run released at CLK high whose own tail gives the
-settled code beside a shorter run released at CLK low. Each long bench prints
-cpu_s, and `.ci/run` prints the CPU seconds of the whole run. The table below
-lists the CPU seconds of the long benches in the clean-clone CI run of commit
-c46b179.
+(KLU, breakpoints every 0.5 ns over the 16 ns after each CLK edge, reltol
+1e-3, trtol 3) and falls back once to steadier settings if a run stops on
+'timestep too small'. The encoder runs afterwards in Icarus on the run's logic
+lines. The adc record is two runs of 16 codes, and the wake-up bench is one
+run released at CLK high whose own tail gives the settled code beside a
+shorter run released at CLK low. Each long bench prints cpu_s, and `.ci/run`
+prints the CPU seconds of the whole run. The table below lists the CPU seconds
+of the long benches in the clean-clone CI run of commit cab95ee.
 
 | Bench | Corners or samples | CPU s | Note |
 |---|---|---|---|
-| adc | typ | 4,399 | 222.5 per us, one run retried at the steady settings |
-| adc | fast_hot | 2,719 | 137.5 per us |
-| adc | slow_cold | not printed | both runs stopped (section 2) |
-| wakeup | typ | 1,847 | 144.4 per us |
-| wakeup | fast_hot, slow_cold | not printed | no figure (section 2) |
-| mismatch | 31 of 40 samples | 6,030 | about 195 a sample |
-| every other bench, the fault and mdac1 | | about 11,000 | the remainder of the total |
-| whole run, as printed by `.ci/run` | | 26,022 | budget 28,000 |
+| adc | typ | 3,761 | 190.2 per us, no retry |
+| adc | slow_cold | 3,954 | 200.0 per us, no retry |
+| adc | fast_hot | 3,596 | 181.9 per us, no retry |
+| wakeup | typ, slow_cold, fast_hot | 2,455, 2,418, 2,266 | 177 to 192 per us, no retry |
+| mismatch | 11 of 40 samples that ran | 2,737 | about 249 a sample; the 29 that stopped print none |
+| every other bench, the faults and mdac1 | | 15,522 | the remainder of the total, with the stopped mismatch samples |
+| whole run, as printed by `.ci/run` | | 36,709 | budget 28,000, missed and listed |
 
-That run took about 107 minutes of wall time, because other simulations shared
-the cores with it. The benches that stopped do not print their CPU seconds,
-so the remainder above holds them.
+That run took 96 minutes of wall time on 8 cores, with `signoff/mdac1.toml`
+run after the converter's configuration; `make check` now runs it beside. The
+run is 8,700 CPU s over its budget. The mismatch samples (about 250 CPU s
+each against 60), the drawn OTA's bench (four times its schematic's cost, run
+six times with the planted fault) and the comparators' preamplifiers account
+for the growth; the row is listed in `signoff/pending`.
 
 ## 4. Files
 
