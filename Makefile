@@ -38,20 +38,9 @@ test: setup
 signoff: rtl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# The smaller configurations run beside the converter's, each into its own
-# log, which is printed once the converter's run ends; the run's wall time is
-# then set by the converter alone.
 check: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	status=0; others=""; \
-	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
-	    log=build/$$(basename $$config .toml).signoff.log; \
-	    $(SIGNOFF) run $$config > $$log 2>&1 & others="$$others $$!:$$log"; \
-	done; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	for other in $$others; do \
-	    wait $${other%%:*} || status=1; cat $${other#*:}; \
-	done; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # ---------------------------------------------------------------------------

@@ -35,8 +35,7 @@ The table below lists each row of the specification and of the project with
 its latest figure. The figures come from the clean-clone run of `.ci/run` on
 commit cab95ee (the sign-off run of `signoff/arnad.toml` and
 `signoff/mdac1.toml`); later commits change only the pending list, the
-documents, the layout picture and the order in which `make check` runs the
-two configurations. In that run the OTA and the MDAC array are their
+documents and the layout picture. In that run the OTA and the MDAC array are their
 drawings, extracted by Magic (capacitance only), and every other block is its
 schematic with junction areas and estimated wire loads on every gate output,
 switch driver and wire between blocks. The rows still open are listed, with
@@ -138,8 +137,8 @@ of the long benches in the clean-clone CI run of commit cab95ee.
 | whole run, as printed by `.ci/run` | | 36,709 | budget 28,000, missed and listed |
 
 That run took 96 minutes of wall time on 8 cores, with `signoff/mdac1.toml`
-run after the converter's configuration; `make check` now runs it beside. The
-run is 8,700 CPU s over its budget. The mismatch samples (about 250 CPU s
+run after the converter's configuration. The run is 8,700 CPU s over its
+budget. The mismatch samples (about 250 CPU s
 each against 60), the drawn OTA's bench (four times its schematic's cost, run
 six times with the planted fault) and the comparators' preamplifiers account
 for the growth; the row is listed in `signoff/pending`.
@@ -170,10 +169,8 @@ It judges every bench against the specification's limits, and only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list in `signoff/pending`, which CI prints.
 
-The test command that CI runs is `make check`: the Python tests, the layout,
-then `signoff run` on every configuration in `signoff/` (the converter's in
-front, the others beside it, their logs printed after it), then the pending
-list.
+The test command that CI runs is `make check`: the Python tests, then
+`signoff run` on every configuration in `signoff/`, then the pending list.
 The other targets below are run by hand and record their results.
 
 | Command | What it does |
