@@ -169,8 +169,9 @@ It judges every bench against the specification's limits, and only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list in `signoff/pending`, which CI prints.
 
-The test command that CI runs is `make check`: the Python tests, then
-`signoff run` on every configuration in `signoff/`, then the pending list.
+The test command that CI runs is `make check`: the Python tests, the layout,
+then `signoff run` on every configuration in `signoff/`, then the pending
+list.
 The other targets below are run by hand and record their results.
 
 | Command | What it does |
