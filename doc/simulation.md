@@ -50,4 +50,4 @@ Of the 1,548 comparator decisions compared, 9 differ, all at one CLK edge of the
 
 The first adc run at the fast settings (`signoff sim signoff/arnad.toml adc --corner typ`, commit 0c4d639 with the reference-net wire loads of 14aeb76, schematic) gave 60.59 dB SNDR, 63.22 dB SFDR and 3.20 mW in 2,008 CPU s for two runs of 9.885 us, 101.6 CPU s per microsecond. The landed circuit had given 60.6 dB SNDR and 63.2 dB SFDR at the tight settings in four runs of 8 codes. The same deck with the reworked OTA, power-down levels and wire loads (the fast record of section 3) gave 64.86 dB SNDR, 71.34 dB SFDR and 3.39 mW.
 
-At slow_cold the fast settings stopped at 2.128 us (2.74 ns after a CLK rise) in one adc run and in the wake-up run released at CLK high, and the steady settings then stopped at 0.455 us and 0.482 us, near the bias's RDY (doc/failures.md, section 36). These benches have no figure at slow_cold yet.
+At slow_cold the fast settings stopped at 2.128 us (2.74 ns after a CLK rise) in one adc run and in the wake-up run released at CLK high, and the steady settings then stopped at 0.455 us and 0.482 us, near the bias's RDY (doc/failures.md, sections 36, 37 and 39). With KLU and the encoder replayed after the run, every adc and wake-up run of the clean-clone CI run of commit cab95ee went through at the fast settings with no retry, at every corner: 181.9 to 200.0 CPU s per us for the adc record and 177 to 192 for the wake-up runs, with the drawn OTA and array (README, section 3).
