@@ -234,30 +234,13 @@ proc mdac1::draw {} {
     }
 }
 
-# Magic writes rppd without EXTBlock (111/0), without which the kit's LVS
-# sees no resistor, so it is added over each rppd body after writing. In
-# the second GDS of a session Magic also drops the resistors' pSD, which is
-# put back as the kit's generator draws it, 0.18 um around the poly.
+# The resistors' marking layers are added by layout/mark_resistors.py.
 proc mdac1::write {cell path} {
+    variable here
     load $cell
     gds write $path
-    set script {
-import sys, klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly = layout.layer(5, 0)
-block = layout.layer(111, 0)
-implant = layout.layer(14, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        body = cell.bbox_per_layer(poly)
-        cell.shapes(block).insert(body.enlarged(int(0.2 / layout.dbu)))
-        if cell.shapes(implant).is_empty():
-            cell.shapes(implant).insert(body.enlarged(int(0.18 / layout.dbu)))
-layout.write(sys.argv[1])
-}
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    exec $python -c $script $path
+    exec $python [file join $here mark_resistors.py] $path
 }
 
 if {[catch {

@@ -735,25 +735,13 @@ proc ota::resNets {name} {
 
 # ---------------------------------------------------------------- output
 
-# Write the GDS and add EXTBlock (111/0) over every rppd body, which Magic
-# leaves out and without which the kit's LVS sees no resistor.
+# Write the GDS with the resistors' marking layers (layout/mark_resistors.py).
 proc ota::writeGds {cell path} {
+    variable root
     load $cell
     gds write $path
-    set script {
-import sys, klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly = layout.layer(5, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        box = cell.bbox_per_layer(poly)
-        cell.shapes(block).insert(box.enlarged(int(0.2 / layout.dbu)))
-layout.write(sys.argv[1])
-}
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    exec $python -c $script $path
+    exec $python [file join $root layout mark_resistors.py] $path
 }
 
 # ---------------------------------------------------------------- floorplan
