@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from arnad.spice import ROOT, BenchError, corner_environment, run_ngspice, write_spiceinit
+from arnad.spice import (ROOT, BenchError, corner_environment, run_ngspice, subckt,
+                         write_spiceinit)
 from model import Flash, RecordError, Stage, linearity, read_record, write_record
 from model.converter import Converter
 from model.stage import FLASH_THRESHOLDS, SUBADC_THRESHOLDS, mcs_levels, thermometer
@@ -211,34 +212,6 @@ BANKS = (
     ("sub2", "subadc", SUBADC_THRESHOLDS),
     ("flash", "flash", FLASH_THRESHOLDS),
 )
-
-
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt(text, name):
-    """Ports and body lines of one .subckt in a file."""
-    lines = logical_lines(text)
-    for i, line in enumerate(lines):
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
-            ports = [t for t in tokens[2:] if "=" not in t]
-            for j in range(i + 1, len(lines)):
-                if lines[j].split()[0].lower() == ".ends":
-                    return ports, lines[i + 1:j]
-            break
-    raise BenchError(f"no complete .subckt {name}")
 
 
 @dataclass

@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from arnad.spice import ROOT, BenchError, corner_environment, run_ngspice, write_spiceinit
+from arnad.spice import (ROOT, BenchError, corner_environment, run_ngspice, subckt,
+                         write_spiceinit)
 
 DECK = ROOT / "tb" / "ota_ac.sp"
 INSTANCE = "xota"
@@ -64,42 +65,6 @@ class DeviceNotFound(BenchError):
 # ---------------------------------------------------------------------------
 # Netlist reading
 # ---------------------------------------------------------------------------
-def logical_lines(text):
-    """Lines with their '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$ ")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def subcircuit(text, name):
-    """Element lines of one .subckt."""
-    body = None
-    for line in logical_lines(text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
-            if body is not None:
-                raise BenchError(f"the netlist defines .subckt {name} twice")
-            body = []
-        elif keyword == ".ends" and body is not None:
-            return body
-        elif body is not None:
-            if keyword == ".subckt":
-                raise BenchError(f".subckt {name} holds a nested .subckt; a flat netlist is expected")
-            body.append(line)
-    if body is None:
-        raise BenchError(f"the netlist holds no .subckt {name}")
-    raise BenchError(f".subckt {name} has no .ends")
-
-
 def mos_instances(lines):
     """(name, Device, sizes) of every four-terminal MOS instance.
 
@@ -142,14 +107,14 @@ def spice_number(text):
 # ---------------------------------------------------------------------------
 # Device finder
 # ---------------------------------------------------------------------------
-def find_devices(netlist_text, subckt="ota", wanted=SIGNAL_PATH):
+def find_devices(netlist_text, cell="ota", wanted=SIGNAL_PATH):
     """Instance of the netlist that stands for each wanted device.
 
     Every instance with the device's model, gate, bulk and drain-source pair
     is one of its fingers or halves. All of them must share one size, so the
     first stands for the rest.
     """
-    instances = mos_instances(subcircuit(netlist_text, subckt))
+    instances = mos_instances(subckt(netlist_text, cell)[1])
     chosen = {}
     problems = []
     for name, wanted_device in wanted.items():
@@ -165,7 +130,7 @@ def find_devices(netlist_text, subckt="ota", wanted=SIGNAL_PATH):
             continue
         chosen[name] = (candidates[0][0], wanted_device.model, len(candidates))
     if problems:
-        raise DeviceNotFound(f".subckt {subckt}: " + "; ".join(problems))
+        raise DeviceNotFound(f".subckt {cell}: " + "; ".join(problems))
     return chosen
 
 

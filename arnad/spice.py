@@ -59,3 +59,41 @@ def run_ngspice(folder, deck_name, log_name="ngspice.log"):
 def fail(message):
     print(f"bench failed: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading
+# ---------------------------------------------------------------------------
+def logical_lines(text):
+    """Lines with their '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.split("$ ")[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subckt(text, name):
+    """Ports and element lines of the one flat .subckt of that name."""
+    found = None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            if found is not None:
+                raise BenchError(f"the netlist defines .subckt {name} twice")
+            found = ([t for t in fields[2:] if "=" not in t], [])
+        elif keyword == ".ends" and found is not None:
+            return found
+        elif found is not None:
+            if keyword == ".subckt":
+                raise BenchError(f".subckt {name} holds a nested .subckt; a flat netlist is expected")
+            found[1].append(line)
+    if found is None:
+        raise BenchError(f"the netlist holds no .subckt {name}")
+    raise BenchError(f".subckt {name} has no .ends")
