@@ -332,7 +332,10 @@ on the last residue and moves onto the summing nodes once the loop closes.
 In the converter this leaves 0.6 % of one residue in the next. A switch pair
 now shorts X1A to X1B in the OTA's sense phase, as the outputs are shorted.
 At typical the static error fell to 0.12 LSB, the remainder being the OTA's
-finite loop gain, and the settling error from 0.0029 % to 0.0016 %.
+finite loop gain, and the settling error from 0.0029 % to 0.0016 %
+(`signoff sim signoff/arnad.toml mdac_settle --corner typ` on a scratch copy
+with the switch, schematic). In the CI run of commit cab95ee, with the drawn
+OTA and array, it is 0.157 to 0.186 LSB over the corners.
 
 ## 39. d_cosim stops the slow_cold decks after a CLK rise
 
@@ -385,7 +388,8 @@ one failed as follows, each on the schematic.
 The present cell runs a complementary differential-difference preamplifier
 all the time, with a common-mode loop that holds its NMOS and PMOS halves at
 equal current, so the outer thresholds move by less than 1 mV when the input
-common mode is 10 mV off VCM. Its offset is 2.60 mV rms at slow_cold. Each
+common mode is 10 mV off VCM. Its offset is 2.60 mV rms at slow_cold
+(cmp_offset, schematic, CI run of commit cab95ee). Each
 input now loads its source with 56 to 82 fF, against 45 to 52 fF before and
 the 10 fF that the OTA, residue and mismatch benches had assumed, and those
 benches now load the MDAC and SHA outputs with 1.1 pF per side for SUBADC
@@ -414,7 +418,20 @@ schematics. The faults met on the way, each found by a check:
 - The CMFB nets carry 60 to 125 fF of wiring against 198 fF capacitors, and
   the drawn OTA's CMFB margin is 37.5 deg at typical against 68 on the
   schematic (with the old comparator load). Removing that wiring in a copy
-  gave 62.5 deg. It is listed with the margin of section 40.
+  gave 62.5 deg.
+- Adding the stage-1 reset switches doubled the wiring of the switch-control
+  lines S and SB (S from 30 to 65 fF, SB from 23 to 59 fF, 27 fF between
+  them), whose drivers are minimum-size gates. The output common mode then
+  jumps 7.6 mV at each P1 edge and is still moving when ota_loop's kick
+  arrives, and the CMFB margin read -10.75 deg at typical on the extraction
+  of commit ce3cded. Copies of that extraction with wiring removed gave 68.9
+  deg without the S and SB wiring alone, and 58.3 deg without the CMFB nets'
+  wiring alone (ota_loop at typical, extracted, scratch copies). In the CI
+  run of commit cab95ee, with the 1.1 pF comparator load, the drawn OTA reads
+  -26.5 to -60.6 deg of CMFB margin, 47.2 deg of differential margin at
+  slow_cold and up to 20.5 mV of common-mode error. Larger S and SB drivers
+  and a redrawn control zone are the fix still to be made; the rows are
+  listed.
 - Magic's cap generator limits a side to 30 um unless told otherwise, which
   clamped the 44.7 um Miller capacitors. They are drawn with wmax and lmax of
   75 um (MIM.g allows 5,625 um2).
@@ -422,3 +439,17 @@ schematics. The faults met on the way, each found by a check:
   20 fF that the schematic estimated, half of it coupling between
   neighbouring P and N top plates. A continuous shield raised it to 76 fF, so
   the shield lies only under crossings.
+
+## 42. Mismatch searches started short of the outer thresholds
+
+Each threshold search of the mismatch bench holds its start value through
+1 Gohm onto the integrating capacitor. At the operating point that node was
+loaded, so the outer searches of the two-sample trial
+(`signoff sim signoff/arnad.toml mismatch --corner slow_cold --samples 2`,
+schematic) started 0.19 V inside their nominal thresholds, and 14 of 43
+thresholds fell outside the +/-128 mV search. The start resistor is 10 Mohm
+now, whose 10 ms of leak moves the search by under 20 uV. In the CI run of
+commit cab95ee every sample that ran had all its thresholds inside the
+search. Most samples there still stop on the bench's 0.5 mV limit of
+threshold bracketing, because the present comparator's decisions near
+threshold repeat only to about 0.6 mV; that row is listed.
