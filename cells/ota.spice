@@ -44,11 +44,13 @@ XM7A  FA    VBL   VSS  VSS  sg13_lv_nmos w=120u l=2u    ng=12
 XM7B  FB    VBL   VSS  VSS  sg13_lv_nmos w=120u l=2u    ng=12
 
 * ---------------------------------------------------------------- stage 2
-* 150 uA per side; 28 um holds X1 below the PMOS cascode limit at fast_hot
-XM9A  OUTP  X1A   VDDI VDDI sg13_lv_pmos w=28u  l=0.3u  ng=4
-XM9B  OUTN  X1B   VDDI VDDI sg13_lv_pmos w=28u  l=0.3u  ng=4
-XM11A OUTP  IBIAS VSS  VSS  sg13_lv_nmos w=30u  l=1u    ng=6
-XM11B OUTN  IBIAS VSS  VSS  sg13_lv_nmos w=30u  l=1u    ng=6
+* 210 uA per side: gm2 keeps the second pole clear of the SHA's crossover
+* with the drawn X1 wiring. The density of 28 um at 150 uA holds X1 below the
+* PMOS cascode limit at fast_hot.
+XM9A  OUTP  X1A   VDDI VDDI sg13_lv_pmos w=40u  l=0.3u  ng=4
+XM9B  OUTN  X1B   VDDI VDDI sg13_lv_pmos w=40u  l=0.3u  ng=4
+XM11A OUTP  IBIAS VSS  VSS  sg13_lv_nmos w=42u  l=1u    ng=6
+XM11B OUTN  IBIAS VSS  VSS  sg13_lv_nmos w=42u  l=1u    ng=6
 
 * ---------------------------------------------------------------- stage-1 reset
 * X1A and X1B are shorted while the outputs are, in the sense phase. Without
@@ -59,8 +61,9 @@ XX1N  X1A   S     X1B  VSS  sg13_lv_nmos w=1u   l=0.13u
 XX1P  X1A   SB    X1B  VDDA sg13_lv_pmos w=2u   l=0.13u
 
 * ---------------------------------------------------------------- compensation
-* 3 pF for noise; 1.5 kOhm is twice 1/gm2, so the zero sits in the left half
-* plane near the loop crossover and lifts the margin at the SHA feedback factor
+* 3 pF for noise; 1.5 kOhm, about three times 1/gm2, puts the zero in the
+* left half plane below the loop crossover and lifts the margin at the SHA
+* feedback factor. 1.8 kOhm lost 4 deg on the drawn OTA at slow_cold.
 XCCA  X1A   ZA    cap_cmim w=44.7u l=44.7u
 XCCB  X1B   ZB    cap_cmim w=44.7u l=44.7u
 XRZA  ZA    OUTP  VSS rppd w=2u l=11.5u

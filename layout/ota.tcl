@@ -24,8 +24,10 @@ namespace eval ota {
     variable target ""  ;# origin wanted for the next item of an aligned row
     variable origin 0   ;# origin of the last item placed
 
-    # capacitor and output nets of the CMFB, kept apart from switch controls
-    variable cmfbNets {VC VCB VCM RTA RBA RTB RBB STA STB OUTP OUTN}
+    # capacitor and output nets of the CMFB, kept apart from switch controls,
+    # in their track order
+    variable cmfbNets {VCM OUTP STA RTA RBA VC RBB RTB VCB STB OUTN}
+    variable nGates {S R PRE ACT TIE}
     # Single-finger devices drawn as parallel fingers.  None are: the CMFB sink
     # diode XD0 folded into 4 um fingers shifted its mirror ratio to M7 enough
     # to move VC by 0.1 V and take the CMFB phase margin from 68 to 43 deg.
@@ -887,17 +889,29 @@ proc ota::sharedOrder {LP LN} {
         lappend placed $next
         set left [lsearch -all -inline -not -exact $left $next]
     }
-    # Switch controls above, CMFB capacitor and output nets below, one spare
-    # slot between them: the capacitor nodes float for part of each cycle,
-    # and an edge coupled into them shifts the output common mode.
+    # The CMFB capacitor and output nets float for part of each cycle, and
+    # an edge coupled into them shifts the output common mode.  They lie in
+    # the middle, the PMOS switch gates above them and the NMOS switch gates
+    # below, so no gate drop of a switch crosses them, and each CMFB net's
+    # P drop crosses the PMOS gate lines as its N drop crosses the NMOS ones.
     set controls {}
     set quiet {}
+    set low {}
     foreach net $placed {
-        if {$net in $ota::cmfbNets} { lappend quiet $net } else { lappend controls $net }
+        if {$net in $ota::cmfbNets} {
+            lappend quiet $net
+        } elseif {$net in $ota::nGates} {
+            lappend low $net
+        } else {
+            lappend controls $net
+        }
     }
     set order {}
     foreach net $pn { if {$net ni $nn} { lappend order $net } }
-    set order [concat $order $controls - - $quiet]
+    # in the order of cmfbNets: driven nets at the edges, floating ones in
+    # the middle
+    set quiet [lmap net $ota::cmfbNets { expr {$net in $quiet ? $net : [continue]} }]
+    set order [concat $order $controls - - $quiet - - $low]
     set under [lsearch -all -inline -exact $nn VSS]
     foreach net $nn { if {$net ni $pn && $net ne "VSS"} { lappend under $net } }
     return [concat $order $under]

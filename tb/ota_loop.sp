@@ -5,7 +5,10 @@
 * The SC CMFB has no DC path, so the loops are judged in a transient that runs
 * the real preset and refresh. A small charge step into the summing nodes (DM)
 * or the outputs (CM) rings with the damping of the loop, and the overshoot
-* gives the phase margin of an equivalent two-pole loop.
+* gives the phase margin of an equivalent two-pole loop. Each loop runs twice,
+* kicked and unkicked on its own bias, and the response is their difference:
+* the clock edges' own disturbance and the common mode's convergence after
+* the preset then drop out, on the same time points.
 
 .param tper  = 500n
 .param thalf = 250n
@@ -20,6 +23,8 @@ RVCM  vcmsrc vcm    50
 * ---------------------------------------------------------------- bias
 XBIAS vdda 0 pd ibs ibm ib3 vcmi rdy bias
 XDB3  ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
+XBIASR vdda 0 pd ibsr ibmr ib3r vcmir rdyr bias
+XDB3R ib3r ib3r 0 0 sg13_lv_nmos w=2u l=1u
 
 * ---------------------------------------------------------------- controls
 * the OTA amplifies (holds) in its P1 phase and refreshes its CMFB there
@@ -37,7 +42,7 @@ VKC   kc    0 pwl(0 0 {tkick+tper} 0 {tkick+tper+0.2n} 0.1)
 EKDP  kdp   0 kd 0  0.5
 EKDN  kdn   0 kd 0 -0.5
 
-* ================================================================ SHA hold, beta 0.88
+.subckt sha_hold vdda vcm vcmi ibs p1 p2 pd rdy rst rstb amp ampb kdp kdn kc sop son
 XSHA  vdda 0 ssp ssn sop son vcm ibs p1 p2 pd rdy ota
 * 1.2 pF per side as 8 units of 150 fF, bottom plates to the output in hold
 XSCP1 scp ssp cap_cmim w=9.9u l=9.9u
@@ -97,8 +102,9 @@ CKDSP kdp ssp 2f
 CKDSN kdn ssn 2f
 CKCSP kc  sop 20f
 CKCSN kc  son 20f
+.ends sha_hold
 
-* ================================================================ MDAC amplification, beta 0.10
+.subckt mdac_amp vdda vcm vcmi ibm p1 p2 pd rdy rst rstb amp ampb kdp kdn kc mop mon
 XMDA  vdda 0 msp msn mop mon vcm ibm p1 p2 pd rdy ota
 XMIP1 vcm msp cap_cmim w=10u l=10u
 XMIP2 vcm msp cap_cmim w=10u l=10u
@@ -153,19 +159,26 @@ CKDMP kdp msp 2f
 CKDMN kdn msn 2f
 CKCMP kc  mop 20f
 CKCMN kc  mon 20f
+.ends mdac_amp
+
+* ================================================================ loops
+XSH   vdda vcm vcmi  ibs  p1 p2 pd rdy  rst rstb amp ampb kdp kdn kc sop  son  sha_hold
+XSHR  vdda vcm vcmir ibsr p1 p2 pd rdyr rst rstb amp ampb 0   0   0  sopr sonr sha_hold
+XMD   vdda vcm vcmi  ibm  p1 p2 pd rdy  rst rstb amp ampb kdp kdn kc mop  mon  mdac_amp
+XMDR  vdda vcm vcmir ibmr p1 p2 pd rdyr rst rstb amp ampb 0   0   0  mopr monr mdac_amp
 
 .control
-save v(sop) v(son) v(mop) v(mon)
+save v(sop) v(son) v(mop) v(mon) v(sopr) v(sonr) v(mopr) v(monr)
 tran 0.2n 3u
 
 * overshoot of the response to each kick, read against its value 150 ns later;
 * the first 5 ns hold the direct feedthrough of the kick and are skipped
 define pmdeg(os) 180/pi*atan(2*(-ln(os)/sqrt(pi^2+ln(os)^2))/sqrt(sqrt(1+4*(-ln(os)/sqrt(pi^2+ln(os)^2))^4)-2*(-ln(os)/sqrt(pi^2+ln(os)^2))^2))
 
-let sdm = v(sop) - v(son)
-let mdm = v(mop) - v(mon)
-let scm = (v(sop) + v(son))/2
-let mcm = (v(mop) + v(mon))/2
+let sdm = v(sop) - v(son) - v(sopr) + v(sonr)
+let mdm = v(mop) - v(mon) - v(mopr) + v(monr)
+let scm = (v(sop) + v(son) - v(sopr) - v(sonr))/2
+let mcm = (v(mop) + v(mon) - v(mopr) - v(monr))/2
 let t0 = 2.3u
 let t0w = 2.305u
 let t1 = 2.45u
