@@ -63,7 +63,8 @@ XX1P  X1A   SB    X1B  VDDA sg13_lv_pmos w=2u   l=0.13u
 * ---------------------------------------------------------------- compensation
 * 3 pF for noise; 1.5 kOhm, about three times 1/gm2, puts the zero in the
 * left half plane below the loop crossover and lifts the margin at the SHA
-* feedback factor. 1.8 kOhm lost 4 deg on the drawn OTA at slow_cold.
+* feedback factor. On copies of the drawn OTA's extraction 1.8 kOhm lost 5 to
+* 12 deg.
 XCCA  X1A   ZA    cap_cmim w=44.7u l=44.7u
 XCCB  X1B   ZB    cap_cmim w=44.7u l=44.7u
 XRZA  ZA    OUTP  VSS rppd w=2u l=11.5u
