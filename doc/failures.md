@@ -453,3 +453,42 @@ commit cab95ee every sample that ran had all its thresholds inside the
 search. Most samples there still stop on the bench's 0.5 mV limit of
 threshold bracketing, because the present comparator's decisions near
 threshold repeat only to about 0.6 mV; that row is listed.
+
+## 43. The drawn OTA's margins and common-mode error
+
+Section 41 left the drawn OTA with 58.9 deg of differential margin at typ
+and 47.2 deg at slow_cold, -26 to -61 deg of CMFB margin and up to 20.5 mV
+of output common-mode error (CI run of commit cab95ee). Three causes were
+found on copies of the typ and slow_cold extractions of ota_loop, each with
+a group of coupling capacitors removed or a device changed.
+
+- In the shared logic zone the CMFB nets lay below every switch control, so
+  the NMOS switch gates' drops (S, R, PRE, ACT, TIE) crossed all of them and
+  the PMOS gates' drops (SB, RB, PREB, ACTB) crossed none. S then coupled
+  about 0.4 fF more than SB into each Cr plate and 1.1 fF more into VC, and
+  each P2 edge left a net charge on VC: the common mode stepped by about
+  5 mV at every P1 edge and rang. Removing the couplings of S, SB and SEN
+  to every analog net gave 53 deg of CMFB margin at typ. The CMFB tracks now lie
+  between the PMOS gate lines above and the NMOS gate lines below, with two
+  spare tracks on each side and the driven nets (VCM, OUTP, OUTN) at the
+  group's edges. The S and SB couplings into VC now agree within 0.12 fF
+  and into each Cr plate within 0.4 fF, and ota_cm_error is 7.58 mV at typ
+  (`signoff sim signoff/arnad.toml ota_ac --corner typ`, drawn OTA). Larger
+  S and SB drivers alone did not help (-26 deg).
+- About 200 fF of wiring on each X1 node (the stage's cascode bias lines,
+  the other side's X1 and folding nodes) and 108 fF on each Miller zero node
+  lowered the second pole at the SHA's feedback factor of 0.88. Removing the
+  X1 wiring in a copy gave 72.6 deg at typ, and a 1.4 times larger second
+  stage gave 68 deg at typ and 65 deg at slow_cold. The second stage now
+  runs 210 uA a side (M9 40 um, M11 42 um, the old densities), which costs
+  about 0.4 mW over the three OTAs. A larger zero resistor lost margin.
+- The bench itself read the CM kick's overshoot against a baseline that
+  moved: the edge disturbance above, and at slow_cold the common mode's
+  convergence from the preset estimate, which was still 11 mV short of VCM
+  at the kick. ota_loop now runs each loop twice on its own bias, kicked and
+  unkicked, and judges the difference, on the same time points.
+
+With these, the drawn OTA gives ota_stability 71.5 deg at typ and 70.6 deg
+at slow_cold, cmfb_stability 58.4 and 53.5 deg
+(`signoff sim signoff/arnad.toml ota_loop --corner typ`, then
+`--corner slow_cold`, drawn OTA).
