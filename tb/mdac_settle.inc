@@ -44,6 +44,17 @@ RPA   pasrc  pa   50
 RPAE  aesrc  pae  50
 
 * ---------------------------------------------------------------------------
+* Breakpoints over the wake-up
+* ---------------------------------------------------------------------------
+* RDY rises 80 to 350 ns after the release (fast_hot to slow_cold), and no
+* source edge marks it. At slow_cold the long phase took a 19 ns step across
+* it, Newton ran away to NaN in the OTA's preset logic, and every shorter
+* retry started from that NaN. A breakpoint every 2 ns up to 800 ns holds the
+* step near 1 ns there, as in the normal phase.
+VWAKE wake   0 pulse(0 1 100n 2n 2n 2n 8n 88)
+RWAKE wake   0 1k
+
+* ---------------------------------------------------------------------------
 * Codes and inputs, one cycle each
 * ---------------------------------------------------------------------------
 * cycle  0-1  2    3    4      5    6       7
