@@ -116,6 +116,7 @@ def deck_text(title, header, netlist, params, stop, control, settings="fast"):
     param_line = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     includes = "\n".join(f".include {ROOT}/{level}.spice" for level in LEVELS)
     breaks = breakpoint_source(stop * 1e9) if chosen["breakpoints"] else ""
+    release_ns = values["pd_fall_ns"] if values["pd_on"] else 0.0
     lines = " ".join(f"v({line})" for line in LOGIC_LINES)
     return f"""{title}
 .include {header}
@@ -125,6 +126,11 @@ def deck_text(title, header, netlist, params, stop, control, settings="fast"):
 .param {param_line}
 .include {ROOT}/tb/converter.inc
 {breaks}
+* A breakpoint every 2 ns for 800 ns after the release: a long step across
+* RDY's rise sent Newton off the rails in the clock generator's enable
+* latches at slow_cold, and every shorter retry started from that NaN.
+VWAKE wake 0 pulse(0 1 {release_ns:.3f}n 2n 2n 2n 8n 100)
+RWAKE wake 0 1k
 .control
 save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch {lines}
 tran 5n {stop:.6e}
