@@ -471,10 +471,13 @@ a group of coupling capacitors removed or a device changed.
   to every analog net gave 53 deg of CMFB margin at typ. The CMFB tracks now lie
   between the PMOS gate lines above and the NMOS gate lines below, with two
   spare tracks on each side and the driven nets (VCM, OUTP, OUTN) at the
-  group's edges. The S and SB couplings into VC now agree within 0.12 fF
-  and into each Cr plate within 0.4 fF, and ota_cm_error is 7.58 mV at typ
-  (`signoff sim signoff/arnad.toml ota_ac --corner typ`, drawn OTA). Larger
-  S and SB drivers alone did not help (-26 deg).
+  group's edges, and each switch's gate line lies on the track next to its
+  own row. The S line to the stage-1 reset switch ran on Metal4 under the
+  sense capacitors' bottom plates, which were VC, and gave S 1.3 fF more
+  than SB into VC. VC and the Cr plates on its side are now the top plates,
+  shielded by the driven plates below. The S and SB couplings into VC now
+  agree within 0.12 fF and into each Cr plate within 0.1 fF. Larger S and
+  SB drivers alone did not help (-26 deg).
 - About 200 fF of wiring on each X1 node (the stage's cascode bias lines,
   the other side's X1 and folding nodes) and 108 fF on each Miller zero node
   lowered the second pole at the SHA's feedback factor of 0.88. Removing the
@@ -492,3 +495,37 @@ With these, the drawn OTA gives ota_stability 71.5 deg at typ and 70.6 deg
 at slow_cold, cmfb_stability 58.4 and 53.5 deg
 (`signoff sim signoff/arnad.toml ota_loop --corner typ`, then
 `--corner slow_cold`, drawn OTA).
+
+## 44. Long steps across RDY's rise at slow_cold
+
+The drawn MDAC1's residue bench stopped at slow_cold on 'timestep too small'
+at 432 ns, with trouble at pd, and the converter decks stopped now and then
+at the steady settings with trouble at VREFP (section 37). Both are one
+failure. The bench's long phase took a 19 ns step from 432 ns, across RDY's
+rise at 451 ns. The first Newton solve of that step put the OTA's preset and
+active decode about 3.4 V below VSS, the CMFB reference copy went to
+hundreds of volts by the fourth iterate, and the iterates reached NaN. The
+kit's PSP103 has no voltage limiting to damp such steps, and every shorter
+retry starts from the NaN, so the step shrinks to nothing. In the converter
+decks the same runaway starts in the clock generator's enable latches. The
+named node is only the first free node of the netlist (pd in the residue
+bench, vrefp in tb/converter.inc), and the rppd warnings of voltages above
+9.9e9 V come after the runaway, not before it. This was found with a copy of
+PSP103 that printed its terminal voltages, on a copy of the run's deck cut
+to the long phase, outside the project.
+
+The circuit itself stays within 35 mV of the rails there, with a 2 ns bound
+on the step. The residue bench and the converter decks now have a bench-only
+pulse source with a breakpoint every 2 ns over the 800 ns after the
+power-down release. The drawn MDAC1 gives 0.0350 % at slow_cold, and
+0.0037 % and 0.0012 % at typ and fast_hot as before
+(`signoff sim signoff/mdac1.toml mdac_settle --corner slow_cold`, then typ
+and fast_hot, extracted, OTA of commit cdfca9b). At slow_cold the figure
+moves to 0.0293 % with a 2 ns bound over the whole long phase, so it carries
+about 0.006 % of numerical uncertainty. tb/rdy_wake.sp runs the converter
+through the release at the steady settings (RDY 358.6 ns after it at
+slow_cold); without the breakpoints it stops at 455 ns.
+
+Two hazards were seen on the way and are not yet mended: RDY overshoots VDDA
+by 67 mV at slow_cold, and R dips to 0.40 V for about 1.5 ns at the wake-up
+because PRE falls before ACT rises, which half-opens the refresh switches.
