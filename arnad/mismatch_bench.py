@@ -12,8 +12,9 @@ import numpy as np
 from arnad.spice import (ROOT, BenchError, corner_environment, run_ngspice, subckt,
                          write_spiceinit)
 from model import Flash, RecordError, Stage, linearity, read_record, write_record
-from model.converter import Converter
-from model.stage import FLASH_THRESHOLDS, SUBADC_THRESHOLDS, mcs_levels, thermometer
+from model.converter import CODES, Converter, overlap_and_add
+from model.linearity import DNL_LIMIT_LSB, LSB, OVERRANGE_LSB
+from model.stage import FLASH_THRESHOLDS, SUBADC_THRESHOLDS, mcs_levels, ones, thermometer
 
 # ---------------------------------------------------------------------------
 # Forced-code plan
@@ -26,9 +27,11 @@ PLAN = (
     (0, 0.5), (2, -0.5), (4, 0.5), (6, -0.5), (7, 0.5),
     (8, -0.5), (10, 0.5), (12, -0.5), (14, -0.5),
 )
+# The first cycle only samples while the bias starts. Inputs and T codes
+# change as each sampling phase starts, beside the clock edges there.
 WARMUP_CYCLES = 1
 CYCLE_NS = 500.0
-CHANGE_NS = 100.0
+CHANGE_NS = 0.0
 SAMPLE_NS = 200.0
 # end of the 233 ns amplification window, as in mdac_settle
 RESIDUE_NS = 250.5 + 233.0
@@ -149,7 +152,7 @@ def mdac_stimulus(plans):
         ".control",
         *MDAC_OPTIONS,
         "save v(in1p) v(in1n) v(out1p) v(out1n) v(in2p) v(in2n) v(out2p) v(out2n) v(vrefp) v(vrefn)",
-        f"tran 10n {stop_ns:.1f}n 0 {MAX_STEP_NS:.1f}n uic",
+        f"tran 10n {stop_ns:.1f}n 0 {MAX_STEP_NS:.1f}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata mdac_waves.txt v(in1p) v(in1n) v(out1p) v(out1n) v(in2p) v(in2n) v(out2p) v(out2n) v(vrefp) v(vrefn)",
@@ -200,13 +203,21 @@ def mdac_measurements(waves):
 # ---------------------------------------------------------------------------
 # Comparator banks with split inputs
 # ---------------------------------------------------------------------------
+# Each search starts at the nominal threshold and reaches twice its first
+# step either way. A sub-ADC threshold beyond 32 mV exceeds the stage's
+# redundancy and a flash threshold beyond 64 mV moves a code by a whole LSB,
+# so a threshold outside its search fails the sample whatever its value.
 STROBE_NS = 100.0
-STROBES = 10
-FIRST_STEP_V = 0.064
+STROBES = 7
+FIRST_STEP_V = {"subadc": 0.016, "flash": 0.032}
 READ_NS = 9.0
 UPDATE_NS = (10.0, 30.0)
-BRACKET_LIMIT_V = 0.5e-3
 HYSTERESIS_V = 0.5e-3
+# A comparator still settles 70 ns after a step of its input: following a
+# step up of 2 to 8 mV it read low up to 0.35 mV above an input that it read
+# high after a small step, in two searches of one sample along different
+# paths. Each bracket is widened by this much either way.
+MEMORY_V = 0.5e-3
 BANKS = (
     ("sub1", "subadc", SUBADC_THRESHOLDS),
     ("sub2", "subadc", SUBADC_THRESHOLDS),
@@ -219,6 +230,7 @@ class SplitBank:
     text: str
     ports: list
     comparators: list      # (instance, T port) in the order of the split ports
+    complements: dict      # instance: its QB net inside the bank
 
 
 def split_bank(text, name, comparator_ports):
@@ -232,9 +244,10 @@ def split_bank(text, name, comparator_ports):
     if "INP" not in upper or "INN" not in upper:
         raise BenchError(f"{name} has no INP and INN ports")
     q_index = [p.upper() for p in comparator_ports].index("Q")
+    qb_index = [p.upper() for p in comparator_ports].index("QB")
 
     kept = [p for p in ports if p.upper() not in ("INP", "INN")]
-    split_ports, comparators, lines = [], [], []
+    split_ports, comparators, complements, lines = [], [], {}, []
     for line in body:
         tokens = line.split()
         nodes = [t.upper() for t in tokens[1:]]
@@ -251,15 +264,17 @@ def split_bank(text, name, comparator_ports):
         lines.append(" ".join([instance] + renamed))
         split_ports += list(pair)
         comparators.append((instance, tokens[1 + q_index].upper()))
+        complements[instance] = tokens[1 + qb_index]
 
     all_ports = kept + split_ports
     header = f".subckt {name}_split " + " ".join(all_ports)
-    return SplitBank("\n".join([header] + lines + [f".ends {name}_split"]), all_ports, comparators)
+    return SplitBank("\n".join([header] + lines + [f".ends {name}_split"]), all_ports, comparators,
+                     complements)
 
 
-def step_sizes():
-    """Input step after each strobe but the last, halving from FIRST_STEP_V."""
-    return FIRST_STEP_V / 2.0 ** np.arange(STROBES - 1)
+def step_sizes(first_step):
+    """Input step after each strobe but the last, halving from first_step."""
+    return first_step / 2.0 ** np.arange(STROBES - 1)
 
 
 def strobe_times_ns():
@@ -302,31 +317,37 @@ def banks_stimulus(netlist_text):
             lines += [
                 f"* {bank} {instance}, T{bit}",
                 f"XW{name} {q} 0 cparasitic c=10f",
-                f"V0{name} u0_{name} 0 {start:.6f}",
-                # 10 Mohm: through 1 Gohm the operating point left the outer
-                # searches 0.19 V short of their start; 10 ms of leak still
-                # moves u by under 20 uV over the search
-                f"RU{name} u_{name} u0_{name} 10meg",
+                # Without a guess for its 43 set/reset latches the operating
+                # point failed in some samples and fell back to a transient one.
+                f".nodeset v({q})=0 v(x{bank}.{split.complements[instance].lower()})={{vddd}}",
+                # The search integrates from zero on top of a fixed start, so
+                # a failed operating point (a transient one from zero) still
+                # starts every search at its nominal threshold.
                 f"CU{name} u_{name} 0 1n",
-                f"BU{name} 0 u_{name} I = -1n*v(rate)*(2*v({q})/{{vddd}}-1)",
-                f"BP{name} p_{name} 0 V = {{vcm}} + v(u_{name})/2",
-                f"BN{name} n_{name} 0 V = {{vcm}} - v(u_{name})/2",
+                f"RU{name} u_{name} 0 10meg",
+                # Q's high level is the comparator's gated rail, a few mV
+                # under VDDD, so the step direction saturates on Q to keep
+                # every step down as long as every step up.
+                f"BU{name} 0 u_{name} I = -1n*{FIRST_STEP_V[cell]}*v(rate)"
+                f"*tanh(50*(v({q})-{{vddd}}/2))",
+                f"BP{name} p_{name} 0 V = {{vcm}} + ({start:.6f} + v(u_{name}))/2",
+                f"BN{name} n_{name} 0 V = {{vcm}} - ({start:.6f} + v(u_{name}))/2",
                 f"RP{name} p_{name} {name.replace(bank + '_', bank + '_inp_', 1)} 200",
                 f"RN{name} n_{name} {name.replace(bank + '_', bank + '_inn_', 1)} 200",
             ]
-            layout.append((bank, bit, name, q))
+            layout.append((bank, bit, name, q, start))
 
-    # input slew of each update, in V/s, on a 1 ns ramp
+    # share of the first step taken after each strobe, per second, on 1 ns ramps
     points = ["0 0"]
-    for t, step in zip(strobe_times_ns(), step_sizes()):
+    for t, share in zip(strobe_times_ns(), step_sizes(1.0)):
         begin, end = t + UPDATE_NS[0], t + UPDATE_NS[1]
-        rate = step / ((end - begin) * 1e-9)
+        rate = share / ((end - begin) * 1e-9)
         points.append(f"{begin:.3f}n 0 {begin + 1:.3f}n {rate:.6e} {end:.3f}n {rate:.6e} {end + 1:.3f}n 0")
     lines.append("VRATE rate 0 pwl(" + " ".join(points) + ")")
 
     stop_ns = strobe_times_ns()[-1] + 12.0
     vectors = ["v(vrefp)", "v(vrefn)"]
-    for _, _, name, q in layout:
+    for _, _, name, q, _ in layout:
         vectors += [f"v(u_{name})", f"v({q})"]
     lines += [
         ".control",
@@ -342,13 +363,18 @@ def banks_stimulus(netlist_text):
 
 
 def bracket_threshold(inputs, decisions):
-    """Threshold between the highest input read low and the lowest read high.
+    """Lowest and highest input that the threshold can lie between.
 
     inputs in volts at each strobe, decisions True where the comparator
-    read the input above its threshold.
+    read the input above its threshold. The bracket runs from the highest
+    input read low to the lowest read high, widened by the comparator's
+    memory; where those two inputs cross by less than HYSTERESIS_V the
+    decisions near threshold did not repeat, and the crossing is bracketed.
     """
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
+    if inputs.size != decisions.size or inputs.size == 0:
+        raise MeasurementError(f"{inputs.size} inputs for {decisions.size} decisions")
     if not decisions.any() or decisions.all():
         side = "above" if decisions.all() else "below"
         bound = inputs.min() if decisions.all() else inputs.max()
@@ -357,32 +383,157 @@ def bracket_threshold(inputs, decisions):
     above = inputs[decisions].min()
     if above < below - HYSTERESIS_V:
         raise MeasurementError(f"decisions disagree: {below * 1e3:.3f} mV read low, {above * 1e3:.3f} mV high")
-    if abs(above - below) > BRACKET_LIMIT_V:
-        raise MeasurementError(f"threshold bracketed to {abs(above - below) * 1e3:.3f} mV only")
-    return 0.5 * (above + below)
+    return min(below, above) - MEMORY_V, max(below, above) + MEMORY_V
 
 
 def bank_thresholds(waves, layout, vddd):
-    """Normalised thresholds of each bank, T1 first."""
+    """Low and high ends of each bank's normalised thresholds, T1 first."""
     strobes = strobe_times_ns() * 1e-9
     reference = at(waves, "v(vrefp)", strobes) - at(waves, "v(vrefn)", strobes)
     reads = strobes + READ_NS * 1e-9
-    thresholds = {bank: np.full(nominal.size, np.nan) for bank, _, nominal in BANKS}
+    low = {bank: np.full(nominal.size, np.nan) for bank, _, nominal in BANKS}
+    high = {bank: np.full(nominal.size, np.nan) for bank, _, nominal in BANKS}
     outside = []
-    for bank, bit, name, q in layout:
-        inputs = at(waves, f"v(u_{name})", strobes)
+    for bank, bit, name, q, start in layout:
+        inputs = start + at(waves, f"v(u_{name})", strobes)
         decisions = at(waves, f"v({q})", reads) > vddd / 2
         try:
-            volts = bracket_threshold(inputs, decisions)
+            bracket = bracket_threshold(inputs, decisions)
         except OutsideSearch as error:
             # The threshold lies at least this far out, which fails the
             # sample whatever its exact value, so the bound stands in for it.
-            volts = error.bound
+            bracket = (error.bound, error.bound)
             outside.append(f"{bank} T{bit}")
         except MeasurementError as error:
             raise MeasurementError(f"{bank} T{bit}: {error}") from error
-        thresholds[bank][bit - 1] = volts / reference.mean()
-    return thresholds, outside
+        low[bank][bit - 1], high[bank][bit - 1] = np.array(bracket) / reference.mean()
+    return low, high, outside
+
+
+# ---------------------------------------------------------------------------
+# DNL over the threshold brackets
+# ---------------------------------------------------------------------------
+@dataclass
+class Bounds:
+    """Range of every code's DNL over all thresholds within their brackets."""
+
+    dnl_low: np.ndarray
+    dnl_high: np.ndarray
+    surely_missing: int
+    maybe_missing: int
+
+    @property
+    def dnl_worst(self):
+        return float(np.max(np.maximum(np.abs(self.dnl_low), np.abs(self.dnl_high))))
+
+    @property
+    def dnl_best(self):
+        """Smallest that the largest |DNL| can be."""
+        straddles = (self.dnl_low <= 0) & (self.dnl_high >= 0)
+        nearest = np.minimum(np.abs(self.dnl_low), np.abs(self.dnl_high))
+        return float(np.max(np.where(straddles, 0.0, nearest)))
+
+    @property
+    def passes(self):
+        return self.maybe_missing == 0 and self.dnl_worst <= DNL_LIMIT_LSB
+
+    @property
+    def fails(self):
+        return self.surely_missing > 0 or self.dnl_best > DNL_LIMIT_LSB
+
+
+def check_brackets(thresholds_low, thresholds_high, name):
+    if np.any(thresholds_low > thresholds_high):
+        raise MeasurementError(f"{name}: a bracket ends below its start")
+    if np.any(thresholds_high[:-1] >= thresholds_low[1:]):
+        raise MeasurementError(f"{name}: the brackets of two thresholds overlap")
+
+
+def later_codes(stage1_bits, x, low, high):
+    """Codes, four rows, for stage 1's bits and each outcome of the later banks.
+
+    A later bank's decision is open where its input lies inside a bracket.
+    Brackets of one bank never overlap, so at most one decision of a bank is
+    open at an input, and the bank's thresholds all at their high (low) ends
+    read it low (high).
+    """
+    c1 = ones(stage1_bits)
+    r1 = low.stage1.residue(x, stage1_bits)
+    rows = []
+    for stage2 in (high.stage2, low.stage2):
+        c2, r2 = stage2.convert(r1)
+        for flash in (high.flash, low.flash):
+            rows.append(overlap_and_add(c1, c2, flash.convert(r2)))
+    return np.array(rows)
+
+
+def code_counts(codes):
+    """Per code: inputs that take it for every outcome, and those that may."""
+    surely = np.all(codes == codes[0], axis=0)
+    fixed = np.bincount(codes[0][surely], minlength=CODES)
+    open_codes = np.sort(codes[:, ~surely], axis=0)
+    distinct = np.ones(open_codes.shape, dtype=bool)
+    distinct[1:] = open_codes[1:] != open_codes[:-1]
+    return fixed, np.bincount(open_codes[distinct], minlength=CODES)
+
+
+def dnl_bounds(low, high, points_per_lsb=128):
+    """DNL range of each code 1..1022 with every threshold anywhere in its bracket.
+
+    low and high are the sample with each threshold at the low and the high
+    end of its bracket. Every input of a fine ramp counts towards each code
+    that it can take. Inside a stage-1 bracket the comparator's one
+    transition is placed at every input in turn, which keeps its open
+    decision from counting an input in both neighbouring codes.
+    """
+    for name in ("stage1", "stage2", "flash"):
+        check_brackets(getattr(low, name).thresholds, getattr(high, name).thresholds, name)
+
+    x = sweep_inputs(points_per_lsb)
+    read_low = later_codes(high.stage1.bits(x), x, low, high)
+    read_high = later_codes(low.stage1.bits(x), x, low, high)
+
+    brackets = list(zip(low.stage1.thresholds, high.stage1.thresholds))
+    inside = [(x > begin) & (x <= end) for begin, end in brackets]
+    fixed, possible = code_counts(read_low[:, ~np.any(inside, axis=0)])
+    smallest, largest = fixed.copy(), fixed + possible
+
+    # one stage-1 transition at a time
+    for region in inside:
+        span = np.flatnonzero(region)
+        if span.size == 0:
+            continue
+        region_smallest = np.full(CODES, np.iinfo(int).max)
+        region_largest = np.zeros(CODES, dtype=int)
+        for split in range(span.size + 1):
+            codes = np.concatenate([read_low[:, span[:split]], read_high[:, span[split:]]], axis=1)
+            region_fixed, region_possible = code_counts(codes)
+            region_smallest = np.minimum(region_smallest, region_fixed)
+            region_largest = np.maximum(region_largest, region_fixed + region_possible)
+        smallest += region_smallest
+        largest += region_largest
+
+    # the LSB is the mean width of codes 1..1022
+    both = np.concatenate([read_low, read_high])
+    inner = (both >= 1) & (both <= CODES - 2)
+    mean_smallest = np.count_nonzero(np.all(inner, axis=0)) / (CODES - 2)
+    mean_largest = np.count_nonzero(np.any(inner, axis=0)) / (CODES - 2)
+
+    inner_codes = slice(1, CODES - 1)
+    return Bounds(
+        dnl_low=smallest[inner_codes] / mean_largest - 1.0,
+        dnl_high=largest[inner_codes] / mean_smallest - 1.0,
+        surely_missing=int(np.count_nonzero(largest == 0)),
+        maybe_missing=int(np.count_nonzero(smallest == 0)),
+    )
+
+
+def sweep_inputs(points_per_lsb):
+    """The model's fine ramp over full scale and beyond each end."""
+    span = 2.0 + 2 * OVERRANGE_LSB * LSB
+    count = int(round(span / LSB * points_per_lsb))
+    step = span / count
+    return -1.0 - OVERRANGE_LSB * LSB + step * (np.arange(count) + 0.5)
 
 
 # ---------------------------------------------------------------------------
@@ -394,6 +545,15 @@ def run_deck(folder, name, seed, env, stimulus):
     return run_ngspice(folder, f"{name}.sp", log_name=f"{name}.log")
 
 
+@dataclass
+class Sample:
+    low: Converter
+    middle: Converter
+    high: Converter
+    outside: list
+    cpu: float
+
+
 def measure_sample(env, sample_seed):
     folder = Path(env["SIGNOFF_DIR"])
     write_spiceinit(folder)
@@ -401,51 +561,79 @@ def measure_sample(env, sample_seed):
 
     # Two decks, so each draws from its own seed and no device shares a draw
     # with a device of the other deck.
-    cpu = run_deck(folder, "mdac", 2 * sample_seed, env, mdac_stimulus([PLAN, PLAN]))
-    stages = []
-    for x, r in mdac_measurements(read_waves(folder / "mdac_waves.txt")):
-        stages.append(fit_stage(x, [code for code, _ in PLAN], r))
+    cpu = 0.0
+    try:
+        cpu += run_deck(folder, "mdac", 2 * sample_seed, env, mdac_stimulus([PLAN, PLAN]))
+        stages = []
+        for x, r in mdac_measurements(read_waves(folder / "mdac_waves.txt")):
+            stages.append(fit_stage(x, [code for code, _ in PLAN], r))
 
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    stimulus, layout = banks_stimulus(netlist)
-    cpu += run_deck(folder, "banks", 2 * sample_seed + 1, env, stimulus)
-    thresholds, outside = bank_thresholds(read_waves(folder / "banks_waves.txt"), layout, vddd)
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        stimulus, layout = banks_stimulus(netlist)
+        cpu += run_deck(folder, "banks", 2 * sample_seed + 1, env, stimulus)
+        low, high, outside = bank_thresholds(read_waves(folder / "banks_waves.txt"), layout, vddd)
+    except BenchError as error:
+        raise BenchError(str(error), cpu + error.cpu) from error
+    except MeasurementError as error:
+        raise BenchError(str(error), cpu) from error
 
-    converter = Converter(
-        Stage(thresholds["sub1"], *stages[0]),
-        Stage(thresholds["sub2"], *stages[1]),
-        Flash(thresholds["flash"]),
-    )
-    return converter, outside, cpu
+    def converter(thresholds):
+        return Converter(
+            Stage(thresholds["sub1"], *stages[0]),
+            Stage(thresholds["sub2"], *stages[1]),
+            Flash(thresholds["flash"]),
+        )
+
+    middle = {bank: 0.5 * (low[bank] + high[bank]) for bank in low}
+    return Sample(converter(low), converter(middle), converter(high), outside, cpu)
 
 
 def main():
     start = time.process_time()
+    cpu = 0.0
     try:
         env = corner_environment()
         seed = int(os.environ.get("SIGNOFF_SEED", "0"))
         if seed <= 0:
             raise BenchError("SIGNOFF_SEED is unset: a mismatch sample needs its seed")
-        converter, outside, cpu = measure_sample(env, seed)
+        sample = measure_sample(env, seed)
+        cpu = sample.cpu
 
-        # The model reads its parameters back from the record, as any later
-        # user of the sample would.
-        record = Path(env["SIGNOFF_DIR"]) / "residues.txt"
-        write_record(record, converter, f"{env['SIGNOFF_CORNER']} sample seed {seed}, schematic")
-        result = linearity(read_record(record))
+        # The model reads its parameters back from the records, as any later
+        # user of the sample would: the bracket midpoints and both ends.
+        folder = Path(env["SIGNOFF_DIR"])
+        title = f"{env['SIGNOFF_CORNER']} sample seed {seed}, schematic"
+        converters = {}
+        for name in ("low", "middle", "high"):
+            record = folder / f"residues_{name}.txt"
+            write_record(record, getattr(sample, name), f"{title}, thresholds at the {name} of their brackets")
+            converters[name] = read_record(record)
+        result = linearity(converters["middle"])
+        bounds = dnl_bounds(converters["low"], converters["high"])
+        if not (bounds.passes or bounds.fails or sample.outside):
+            raise MeasurementError(
+                f"the brackets leave |DNL| between {bounds.dnl_best:.3f} and {bounds.dnl_worst:.3f} LSB, "
+                f"which does not tell pass from fail at {DNL_LIMIT_LSB} LSB")
     except (BenchError, MeasurementError, RecordError, ValueError) as error:
+        cpu += getattr(error, "cpu", 0.0) + time.process_time() - start
         print(f"bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu:.1f}")
         return 1
 
     cpu += time.process_time() - start
-    stage1, stage2 = converter.stage1, converter.stage2
-    if outside:
-        print(f"thresholds beyond the search: {', '.join(outside)}", file=sys.stderr)
-    print(f"dnl_pass = {int(result.passes and not outside)}")
-    print(f"thresholds_outside = {len(outside)}")
-    print(f"dnl_max_lsb = {result.dnl_max:.4f}")
+    stage1, stage2 = sample.middle.stage1, sample.middle.stage2
+    widths = [np.max(getattr(sample.high, name).thresholds - getattr(sample.low, name).thresholds)
+              for name in ("stage1", "stage2", "flash")]
+    if sample.outside:
+        print(f"thresholds beyond the search: {', '.join(sample.outside)}", file=sys.stderr)
+    print(f"dnl_pass = {int(bounds.passes and not sample.outside)}")
+    print(f"thresholds_outside = {len(sample.outside)}")
+    print(f"dnl_max_lsb = {bounds.dnl_worst:.4f}")
+    print(f"dnl_best_lsb = {bounds.dnl_best:.4f}")
+    print(f"dnl_mid_lsb = {result.dnl_max:.4f}")
     print(f"inl_max_lsb = {result.inl_max:.4f}")
-    print(f"missing_codes = {result.missing_codes.size}")
+    print(f"missing_codes = {bounds.maybe_missing}")
+    print(f"bracket_max_mv = {max(widths) * 500:.4f}")
     print(f"gain1 = {stage1.gain:.6f}")
     print(f"gain2 = {stage2.gain:.6f}")
     print(f"weight_spread1_pct = {100 * np.ptp(stage1.weights):.4f}")

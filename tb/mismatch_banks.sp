@@ -4,9 +4,10 @@ mismatch_banks: sub-ADC and flash thresholds by successive approximation
 * ---------------------------------------------------------------------------
 * The bench writes banks_stimulus.inc beside this deck: each bank with one
 * input pair per comparator, and for each comparator a bench integrator that
-* steps its input toward the threshold after every strobe, by halving steps.
-* Only the inputs are split, so every ladder, tap and comparator is the one
-* in top/subadc.spice and top/flash.spice.
+* steps its input from the nominal threshold toward the comparator's own, by
+* halving steps after every strobe. Only the inputs are split, so every
+* ladder, tap and comparator is the one in top/subadc.spice and
+* top/flash.spice.
 
 * ---------------------------------------------------------------------------
 * Supplies and references

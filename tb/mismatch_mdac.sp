@@ -3,8 +3,8 @@ mismatch_mdac: both MDACs with forced codes, one amplification a cycle
 * mismatch_mdac.sp: stage 1 and stage 2 residues for the static model
 * ---------------------------------------------------------------------------
 * The bench writes mdac_stimulus.inc beside this deck: the input of each
-* stage through 200 ohm and its T lines through 50 ohm, changed 100 ns into
-* each sampling phase, and the .tran and wrdata lines.
+* stage through 200 ohm and its T lines through 50 ohm, changed as each
+* sampling phase starts, and the .tran and wrdata lines.
 
 .include cells/mdac1.spice
 
@@ -16,7 +16,11 @@ mismatch_mdac: both MDACs with forced codes, one amplification a cycle
 * ---------------------------------------------------------------------------
 VDDA  vdda   0      {vdd}
 VDDD  vddd   0      {vddd}
-VPD   pd     0      0
+* The run starts from the power-down operating point and releases PD at
+* 5 ns, and the bias raises RDY within the first cycle, which only samples.
+* Started from zero (uic) instead, the start-up of the bias and the CMFB
+* stopped some samples on 'timestep too small' at vrefp.
+VPD   pd     0      pwl(0 {vddd} 5n {vddd} 6n 0)
 
 VRPS  vrpsrc 0      {vrefp}
 RRP   vrpsrc vrefp  50
@@ -37,11 +41,11 @@ XBIAS vdda 0 pd vdda ib2 ib3 vcmi rdy bias
 * ---------------------------------------------------------------------------
 * Both stages sample from 0 to 246 ns of each cycle (PSE falls 5 ns earlier)
 * and amplify from 250 ns for wamp. PAE stands for the next stage's PSE.
-VPS   psrc   0 pulse({vddd} 0 246n 1n 1n {wamp+7n}  {tcyc})
-VPSE  pesrc  0 pulse({vddd} 0 241n 1n 1n {wamp+12n} {tcyc})
-VPA   pasrc  0 pulse(0 {vddd} 250n 1n 1n {wamp-1n}  {tcyc})
-VPAE  aesrc  0 pulse(0 {vddd} 250n 1n 1n {wamp-6n}  {tcyc})
-VPAB  pbsrc  0 pulse({vddd} 0 250n 1n 1n {wamp-1n}  {tcyc})
+VPS   psrc   0 pulse({vddd} 0 {tcyc+246n} 1n 1n {wamp+7n}  {tcyc})
+VPSE  pesrc  0 pulse({vddd} 0 {tcyc+241n} 1n 1n {wamp+12n} {tcyc})
+VPA   pasrc  0 pulse(0 {vddd} {tcyc+250n} 1n 1n {wamp-1n}  {tcyc})
+VPAE  aesrc  0 pulse(0 {vddd} {tcyc+250n} 1n 1n {wamp-6n}  {tcyc})
+VPAB  pbsrc  0 pulse({vddd} 0 {tcyc+250n} 1n 1n {wamp-1n}  {tcyc})
 RPS   psrc   ps   50
 RPSE  pesrc  pse  50
 RPA   pasrc  pa   50
