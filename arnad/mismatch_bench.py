@@ -36,13 +36,13 @@ SAMPLE_NS = 200.0
 # end of the 233 ns amplification window, as in mdac_settle
 RESIDUE_NS = 250.5 + 233.0
 MAX_STEP_NS = 100.0
-# With their reference nets wire-loaded the MDACs run at the relaxed
-# tolerance. The banks stay at the header's, because at 1e-3 the searched
-# thresholds moved by tens of millivolts. Both decks factor with KLU: Sparse
-# 1.3 stopped some samples on 'timestep too small' at vrefp, and KLU gave the
-# same waveforms within 10 nV for a fifth less CPU in the MDAC deck.
+# Both decks run at the relaxed tolerance. With the present comparator the
+# banks at 1e-3 gave every threshold of a sample within 3 uV of the header's
+# 1e-4, for 0.6 of its CPU. Both decks factor with KLU: Sparse 1.3 stopped
+# some samples on 'timestep too small' at vrefp, and KLU gave the same
+# waveforms within 10 nV for a fifth less CPU in the MDAC deck.
 MDAC_OPTIONS = ["option klu", "option reltol=1e-3"]
-BANK_OPTIONS = ["option klu"]
+BANK_OPTIONS = ["option klu", "option reltol=1e-3"]
 BANK_MAX_STEP_NS = 25.0
 
 
@@ -604,9 +604,10 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         title = f"{env['SIGNOFF_CORNER']} sample seed {seed}, schematic"
         converters = {}
-        for name in ("low", "middle", "high"):
+        places = {"low": "low ends", "middle": "middles", "high": "high ends"}
+        for name, place in places.items():
             record = folder / f"residues_{name}.txt"
-            write_record(record, getattr(sample, name), f"{title}, thresholds at the {name} of their brackets")
+            write_record(record, getattr(sample, name), f"{title}, thresholds at the {place} of their brackets")
             converters[name] = read_record(record)
         result = linearity(converters["middle"])
         bounds = dnl_bounds(converters["low"], converters["high"])
