@@ -36,6 +36,11 @@ SAMPLE_NS = 200.0
 # end of the 233 ns amplification window, as in mdac_settle
 RESIDUE_NS = 250.5 + 233.0
 MAX_STEP_NS = 100.0
+# The bias raises RDY and the CMFB leaves its preset 300 to 450 ns into the
+# run. Stepped at 1e-3 over up to 100 ns, Newton diverged there on the bias
+# and OTA resistors in some samples ('timestep too small' at vrefp, rppd
+# above its vmax), so breakpoints hold the step to 10 ns over that start.
+START_GRID_NS = (250.0, 500.0, 10.0)
 # Both decks run at the relaxed tolerance. With the present comparator the
 # banks at 1e-3 gave every threshold of a sample within 3 uV of the header's
 # 1e-4, for 0.6 of its CPU. Both decks factor with KLU: Sparse 1.3 stopped
@@ -146,6 +151,11 @@ def mdac_stimulus(plans):
             levels = ["{vddd}" if code >= bit else "0" for code in codes]
             lines.append(f"VT{stage}_{bit} t{stage}s_{bit} 0 {pwl(changes, levels)}")
             lines.append(f"RT{stage}_{bit} t{stage}s_{bit} t{stage}_{bit} 50")
+
+    begin, end, step = START_GRID_NS
+    grid = np.arange(begin, end + step / 2, step)
+    corners = " ".join(f"{t:.1f}n {1e-3 * (n % 2):g}" for n, t in enumerate(grid))
+    lines.append(f"VGRID grid 0 pwl(0 0 {corners})")
 
     stop_ns = cycles * CYCLE_NS
     lines += [
