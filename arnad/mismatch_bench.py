@@ -48,6 +48,13 @@ START_GRID_NS = (250.0, 500.0, 10.0)
 # waveforms within 10 nV for a fifth less CPU in the MDAC deck.
 MDAC_OPTIONS = ["option klu", "option reltol=1e-3"]
 BANK_OPTIONS = ["option klu", "option reltol=1e-3"]
+# Some banks decks stop on 'timestep too small' at vrefp just after a strobe
+# rises, where Newton diverges on the ladder resistors and the matrix turns
+# singular at their taps. Such a deck runs again with first-order Gear
+# integration, which ran through, but it put the thresholds of one sample
+# up to 1.23 mV from the second-order run, so its brackets widen by more.
+FALLBACK_OPTIONS = BANK_OPTIONS + ["option maxord=1"]
+FALLBACK_V = 1.5e-3
 BANK_MAX_STEP_NS = 25.0
 
 
@@ -291,7 +298,7 @@ def strobe_times_ns():
     return STROBE_NS * (1 + np.arange(STROBES))
 
 
-def banks_stimulus(netlist_text):
+def banks_stimulus(netlist_text, options=BANK_OPTIONS):
     comparator_ports, _ = subckt(netlist_text, "comparator")
     lines, layout, written = [], [], set()
     for bank, cell, nominal in BANKS:
@@ -361,7 +368,7 @@ def banks_stimulus(netlist_text):
         vectors += [f"v(u_{name})", f"v({q})"]
     lines += [
         ".control",
-        *BANK_OPTIONS,
+        *options,
         "save " + " ".join(vectors),
         f"tran 1n {stop_ns:.1f}n 0 {BANK_MAX_STEP_NS:.1f}n",
         "set wr_singlescale",
@@ -372,7 +379,7 @@ def banks_stimulus(netlist_text):
     return "\n".join(lines) + "\n", layout
 
 
-def bracket_threshold(inputs, decisions):
+def bracket_threshold(inputs, decisions, memory=MEMORY_V):
     """Lowest and highest input that the threshold can lie between.
 
     inputs in volts at each strobe, decisions True where the comparator
@@ -393,10 +400,10 @@ def bracket_threshold(inputs, decisions):
     above = inputs[decisions].min()
     if above < below - HYSTERESIS_V:
         raise MeasurementError(f"decisions disagree: {below * 1e3:.3f} mV read low, {above * 1e3:.3f} mV high")
-    return min(below, above) - MEMORY_V, max(below, above) + MEMORY_V
+    return min(below, above) - memory, max(below, above) + memory
 
 
-def bank_thresholds(waves, layout, vddd):
+def bank_thresholds(waves, layout, vddd, memory=MEMORY_V):
     """Low and high ends of each bank's normalised thresholds, T1 first."""
     strobes = strobe_times_ns() * 1e-9
     reference = at(waves, "v(vrefp)", strobes) - at(waves, "v(vrefn)", strobes)
@@ -408,7 +415,7 @@ def bank_thresholds(waves, layout, vddd):
         inputs = start + at(waves, f"v(u_{name})", strobes)
         decisions = at(waves, f"v({q})", reads) > vddd / 2
         try:
-            bracket = bracket_threshold(inputs, decisions)
+            bracket = bracket_threshold(inputs, decisions, memory)
         except OutsideSearch as error:
             # The threshold lies at least this far out, which fails the
             # sample whatever its exact value, so the bound stands in for it.
@@ -549,8 +556,12 @@ def sweep_inputs(points_per_lsb):
 # ---------------------------------------------------------------------------
 # One sample
 # ---------------------------------------------------------------------------
-def run_deck(folder, name, seed, env, stimulus):
-    write_deck(folder, name, seed, env, f"mismatch_{name}.sp")
+def run_deck(folder, name, seed, env, stimulus, template=None):
+    """A deck from its template, with the stimulus that it includes named after it."""
+    base = name if template is None else template.removeprefix("mismatch_").removesuffix(".sp")
+    write_deck(folder, name, seed, env, template or f"mismatch_{name}.sp")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck.read_text().replace(f".include {base}_stimulus.inc", f".include {name}_stimulus.inc"))
     (folder / f"{name}_stimulus.inc").write_text(stimulus)
     return run_ngspice(folder, f"{name}.sp", log_name=f"{name}.log")
 
@@ -562,6 +573,7 @@ class Sample:
     high: Converter
     outside: list
     cpu: float
+    fallback: bool
 
 
 def measure_sample(env, sample_seed):
@@ -580,8 +592,20 @@ def measure_sample(env, sample_seed):
 
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         stimulus, layout = banks_stimulus(netlist)
-        cpu += run_deck(folder, "banks", 2 * sample_seed + 1, env, stimulus)
-        low, high, outside = bank_thresholds(read_waves(folder / "banks_waves.txt"), layout, vddd)
+        memory, fallback = MEMORY_V, False
+        try:
+            cpu += run_deck(folder, "banks", 2 * sample_seed + 1, env, stimulus)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            cpu += error.cpu
+            memory, fallback = FALLBACK_V, True
+            stimulus, layout = banks_stimulus(netlist, FALLBACK_OPTIONS)
+            cpu += run_deck(folder, "banks_order1", 2 * sample_seed + 1, env,
+                            stimulus.replace("banks_waves.txt", "banks_order1_waves.txt"),
+                            template="mismatch_banks.sp")
+        waves = read_waves(folder / ("banks_order1_waves.txt" if fallback else "banks_waves.txt"))
+        low, high, outside = bank_thresholds(waves, layout, vddd, memory)
     except BenchError as error:
         raise BenchError(str(error), cpu + error.cpu) from error
     except MeasurementError as error:
@@ -595,7 +619,7 @@ def measure_sample(env, sample_seed):
         )
 
     middle = {bank: 0.5 * (low[bank] + high[bank]) for bank in low}
-    return Sample(converter(low), converter(middle), converter(high), outside, cpu)
+    return Sample(converter(low), converter(middle), converter(high), outside, cpu, fallback)
 
 
 def main():
@@ -645,6 +669,7 @@ def main():
     print(f"inl_max_lsb = {result.inl_max:.4f}")
     print(f"missing_codes = {bounds.maybe_missing}")
     print(f"bracket_max_mv = {max(widths) * 500:.4f}")
+    print(f"banks_first_order = {int(sample.fallback)}")
     print(f"gain1 = {stage1.gain:.6f}")
     print(f"gain2 = {stage2.gain:.6f}")
     print(f"weight_spread1_pct = {100 * np.ptp(stage1.weights):.4f}")

@@ -261,3 +261,18 @@ def test_waveforms_read_by_name(tmp_path):
     path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
     waves = read_waves(path)
     assert list(waves["v(b)"]) == [2.0, 4.0]
+
+
+def test_each_search_starts_at_its_nominal_threshold():
+    # the integrating node starts from zero, so a transient operating point
+    # from zero still starts every search at its nominal threshold
+    from arnad.mismatch_bench import banks_stimulus
+
+    netlist = (ROOT / "cells" / "comparator.spice").read_text()
+    text, layout = banks_stimulus(netlist)
+    assert len(layout) == 43
+    for bank, bit, name, q, start in layout:
+        nominal = (FLASH_THRESHOLDS if bank == "flash" else SUBADC_THRESHOLDS)[bit - 1]
+        assert start == pytest.approx(nominal / 2)
+        assert f"BP{name} p_{name} 0 V = {{vcm}} + ({start:.6f} + v(u_{name}))/2" in text
+        assert f"RU{name} u_{name} 0 10meg" in text
