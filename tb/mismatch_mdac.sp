@@ -39,8 +39,9 @@ XBIAS vdda 0 pd vdda ib2 ib3 vcmi rdy bias
 * ---------------------------------------------------------------------------
 * Phases, 1 ns edges through 50 ohm
 * ---------------------------------------------------------------------------
-* Both stages sample from 0 to 246 ns of each cycle (PSE falls 5 ns earlier)
-* and amplify from 250 ns for wamp. PAE stands for the next stage's PSE.
+* From the second cycle on, both stages sample from 0 to 246 ns of each cycle
+* (PSE falls 5 ns earlier) and amplify from 250 ns for wamp. PAE stands for
+* the next stage's PSE.
 VPS   psrc   0 pulse({vddd} 0 {tcyc+246n} 1n 1n {wamp+7n}  {tcyc})
 VPSE  pesrc  0 pulse({vddd} 0 {tcyc+241n} 1n 1n {wamp+12n} {tcyc})
 VPA   pasrc  0 pulse(0 {vddd} {tcyc+250n} 1n 1n {wamp-1n}  {tcyc})
