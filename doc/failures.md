@@ -529,3 +529,39 @@ slow_cold); without the breakpoints it stops at 455 ns.
 Two hazards were seen on the way and are not yet mended: RDY overshoots VDDA
 by 67 mV at slow_cold, and R dips to 0.40 V for about 1.5 ns at the wake-up
 because PRE falls before ACT rises, which half-opens the refresh switches.
+
+## 45. The mismatch bench's own search and start
+
+In the CI run of commit cab95ee, 29 of the 40 mismatch samples gave no
+figure and 2 failed with 14.8 and 222 LSB. None of it was the converter.
+
+- Bracket stops (18 samples). Each search step was scaled by the
+  comparator's output Q, whose high level is the gated rail (1.0725 to
+  1.077 V at slow_cold), so every step down was 0.3 to 0.7 % short and the
+  search came back 0.53 to 0.70 mV above its start after the first step up.
+  No comparator ever read high below an input that it read low. The bench's
+  integrator now steps on the sign of Q and integrates from zero on top of a
+  fixed start. A smaller real effect stays: the comparator still settles 70
+  to 90 ns after a 2 to 8 mV input step, and three searches of one sample
+  along different paths found thresholds up to 0.6 mV apart. Each bracket is
+  widened by 0.5 mV for it, and DNL is judged at the worse end of every
+  bracket (dnl_max_lsb), with dnl_mid_lsb beside it.
+- The two failing samples found no operating point in the banks deck, and
+  each search start then charged through 10 Mohm onto 1 nF, so 30 and 13
+  thresholds fell outside their searches. The latches now have a starting
+  guess, and the start is fixed.
+- Residue deck stops. Every stopped MDAC deck stopped 320 to 370 ns into a
+  start from zero, while the bias raised RDY (section 44 has the same
+  runaway). The deck now starts from the power-down operating point,
+  releases PD at 5 ns, samples only in the first cycle and places
+  breakpoints every 10 ns from 250 to 500 ns.
+- Banks deck stops 0.3 ns after a strobe, in the ladder. A first-order Gear
+  rerun goes through but moves thresholds by up to 1.23 mV, so it is used
+  only after a stop, with brackets widened to 1.5 mV.
+
+Eight samples at slow_cold then all passed, with dnl_max_lsb 0.25 to 0.49
+and 142 to 232 CPU s a sample
+(`signoff sim signoff/arnad.toml mismatch --corner slow_cold --samples 8`,
+schematic residues and thresholds with the drawn OTA and array, commit
+fb8ac19). The 60 CPU s of the plan is not met: the residue deck alone
+spends 115 to 125 s on about 1,580 transistors over ten cycles.
