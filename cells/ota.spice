@@ -97,10 +97,12 @@ XCC5  NCM   VCN   NCD  VSS  sg13_lv_nmos w=8u   l=1u
 XCC3  VCB   ACT   NCM  VSS  sg13_lv_nmos w=1u   l=0.13u
 
 * ---------------------------------------------------------------- CMFB capacitors
-XCSA  STA   VC    cap_cmim w=11.5u l=11.5u
-XCSB  STB   VC    cap_cmim w=11.5u l=11.5u
-XCRA  RTA   RBA   cap_cmim w=11.5u l=11.5u
-XCRB  RTB   RBB   cap_cmim w=11.5u l=11.5u
+* VC's side on the top plates: the driven plates below shield it from the
+* switch-control lines, whose coupled charge shifts the common mode
+XCSA  VC    STA   cap_cmim w=11.5u l=11.5u
+XCSB  VC    STB   cap_cmim w=11.5u l=11.5u
+XCRA  RBA   RTA   cap_cmim w=11.5u l=11.5u
+XCRB  RBB   RTB   cap_cmim w=11.5u l=11.5u
 
 * ---------------------------------------------------------------- switch control
 * PRE holds the CMFB preset while the bias starts (PD low, RDY low)

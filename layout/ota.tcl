@@ -27,7 +27,9 @@ namespace eval ota {
     # capacitor and output nets of the CMFB, kept apart from switch controls,
     # in their track order
     variable cmfbNets {VCM OUTP STA RTA RBA VC RBB RTB VCB STB OUTN}
+    # gate lines of the CMFB switches, first the one nearest its row
     variable nGates {S R PRE ACT TIE}
+    variable pGates {SB RB PREB ACTB RDY}
     # Single-finger devices drawn as parallel fingers.  None are: the CMFB sink
     # diode XD0 folded into 4 um fingers shifted its mirror ratio to M7 enough
     # to move VC by 0.1 V and take the CMFB phase margin from 68 to 43 deg.
@@ -906,11 +908,17 @@ proc ota::sharedOrder {LP LN} {
             lappend controls $net
         }
     }
-    set order {}
-    foreach net $pn { if {$net ni $nn} { lappend order $net } }
     # in the order of cmfbNets: driven nets at the edges, floating ones in
     # the middle
     set quiet [lmap net $ota::cmfbNets { expr {$net in $quiet ? $net : [continue]} }]
+    # gate lines of the CMFB switches next to their own rows, so their drops
+    # run beside the CMFB nets' drops as short a way above as below
+    set pfirst [lmap net $ota::pGates { expr {$net in $controls ? $net : [continue]} }]
+    set controls [concat $pfirst [lmap net $controls { expr {$net in $pfirst ? [continue] : $net} }]]
+    set nlast [lmap net [lreverse $ota::nGates] { expr {$net in $low ? $net : [continue]} }]
+    set low [concat [lmap net $low { expr {$net in $nlast ? [continue] : $net} }] $nlast]
+    set order {}
+    foreach net $pn { if {$net ni $nn} { lappend order $net } }
     set order [concat $order $controls - - $quiet - - $low]
     set under [lsearch -all -inline -exact $nn VSS]
     foreach net $nn { if {$net ni $pn && $net ne "VSS"} { lappend under $net } }
