@@ -491,10 +491,12 @@ a group of coupling capacitors removed or a device changed.
   at the kick. ota_loop now runs each loop twice on its own bias, kicked and
   unkicked, and judges the difference, on the same time points.
 
-With these, the drawn OTA gives ota_stability 71.5 deg at typ and 70.6 deg
-at slow_cold, cmfb_stability 58.4 and 53.5 deg
-(`signoff sim signoff/arnad.toml ota_loop --corner typ`, then
-`--corner slow_cold`, drawn OTA).
+With these, the drawn OTA gives ota_stability 71.5, 71.0 and 65.9 deg at
+typ, slow_cold and fast_hot, cmfb_stability 58.3, 53.4 and 58.7 deg, and
+ota_cm_error 6.26, 7.00 and 10.49 mV
+(`signoff sim signoff/arnad.toml ota_loop --corner typ` and `ota_ac`, at
+each corner, drawn OTA of commit 3d5bf83). The common-mode error at fast_hot
+is still 0.49 mV over its limit and is listed (doc/attempts/ota_cm_error.md).
 
 ## 44. Long steps across RDY's rise at slow_cold
 
