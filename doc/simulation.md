@@ -16,6 +16,8 @@ Every setting factors the matrix with KLU (`.options klu`). With Sparse 1.3, whi
 
 The breakpoints come from a bench-only PWL source on a node of its own. The 16 ns window is twice the slowest delay of the clock generator (a 5.8 ns lead of Px behind PxE and 2.9 ns of non-overlap at slow_cold), so it covers every corner without depending on one corner's timing. The gear method and the kit's models are as in every other bench.
 
+A second bench-only source places a breakpoint every 2 ns over the 800 ns after the power-down release, at every setting. Without it a step of several nanoseconds across RDY's rise could send Newton off the rails in the clock generator's enable latches at slow_cold, and every shorter retry then started from the NaN (doc/failures.md, section 44). The residue bench and the mismatch bench's residue deck hold their steps short over the same wake-up in the same way.
+
 ## 2. Trials
 
 The settings were chosen from trial runs of the converter deck of arnad/converter.py over the first 2.5 us (power-down release at 100 ns, clock restart, five CLK edges with the pipeline running), on the cells of commit 5b07ca5 with a scratch header per corner. These trial decks were not kept. The table below lists them.
