@@ -33,7 +33,7 @@ reaches the output at every corner.
 
 The table below lists each row of the specification and of the project with
 its latest figure. The figures come from the clean-clone run of `.ci/run` on
-commit cab95ee (the sign-off run of `signoff/arnad.toml` and
+commit b6ab7c2 (the sign-off run of `signoff/arnad.toml` and
 `signoff/mdac1.toml`); later commits change only the pending list, the
 documents and the layout picture. In that run the OTA and the MDAC array are their
 drawings, extracted by Magic (capacitance only), and every other block is its
@@ -43,14 +43,14 @@ their reasons, in `signoff/pending`, which CI prints.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| OTA DC gain, smallest over r = -1 to +1 (ota_gain), drawn OTA | >= 68 dB | 74.31 | 74.64 | 73.49 | met |
-| OTA headroom over the swing (ota_headroom), drawn OTA | >= 50 mV | 74.1 | 63.4 | 68.6 | met |
-| OTA output common mode from VCM (ota_cm_error), drawn OTA | <= 10 mV | 15.1 | 9.7 | 20.5 | listed |
-| OTA phase margin (ota_stability), drawn OTA | >= 60 deg | 58.9 | 47.2 | 66.7 | listed |
-| CMFB phase margin (cmfb_stability), drawn OTA | >= 45 deg | -26.5 | -60.6 | -26.5 | listed |
+| OTA DC gain, smallest over r = -1 to +1 (ota_gain), drawn OTA | >= 68 dB | 74.07 | 74.33 | 73.31 | met |
+| OTA headroom over the swing (ota_headroom), drawn OTA | >= 50 mV | 72.8 | 59.6 | 68.8 | met |
+| OTA output common mode from VCM (ota_cm_error), drawn OTA | <= 10 mV | 6.26 | 7.00 | 10.49 | listed |
+| OTA phase margin (ota_stability), drawn OTA | >= 60 deg | 71.5 | 71.0 | 65.9 | met |
+| CMFB phase margin (cmfb_stability), drawn OTA | >= 45 deg | 58.3 | 53.4 | 58.7 | met |
 | Bias start-up (bias_startup) | <= 2 us | 0.978 | 1.050 | 0.973 | met |
-| Residue settling, six codes (residue_settling) | <= 0.1 % | 0.0035 | 0.034 | 0.0009 | met |
-| Settled residue against 8x - (c - 7) (residue_static_error) | <= 0.25 LSB | 0.166 | 0.157 | 0.186 | met |
+| Residue settling, six codes (residue_settling) | <= 0.1 % | 0.0048 | 0.044 | 0.0012 | met |
+| Settled residue against 8x - (c - 7) (residue_static_error) | <= 0.25 LSB | 0.170 | 0.160 | 0.190 | met |
 | Flash decisions 5 mV from T9 (flash_decision) | 0 errors | 0 | 0 | 0 | met |
 | Flash decisions 5 mV from T1, T15 at VCM +/- 10 mV (flash_decision_outer) | 0 errors | 0 | 0 | 0 | met |
 | Comparator offset, rms, 16 samples (comparator_offset) | <= 4 mV | | 2.60 | | met |
@@ -59,29 +59,29 @@ their reasons, in `signoff/pending`, which CI prints.
 | Power-down current (pd_current) | <= 3 uA | | | 1.10 | met |
 | Power-down reference current | <= 1 uA | 0.030 | 0.001 | 0.847 | met |
 | Power-down input current | <= 1 uA | 0.003 | 0.004 | 0.127 | met |
-| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 61.47 (SFDR 65.8) | 64.56 (SFDR 70.2) | 61.74 (SFDR 68.0) | met |
-| Active power (active_power) | <= 6 mW | 3.65 | 2.18 | 5.91 | met |
+| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 62.36 (SFDR 64.3) | 64.56 (SFDR 70.2) | 61.33 (SFDR 65.7) | met |
+| Active power (active_power) | <= 6 mW | 4.38 | 2.67 | 6.98 | met at typ, where the row is set |
 | Wake-up, both CLK levels (wakeup) | <= 5 us | 2.50 | 2.50 | 2.50 | met |
 | Wake-up stretch | <= 2 us | 2.50 | 2.50 | 2.50 | missed (stretch) |
-| Mismatch yield, 40 samples (mismatch_yield) | >= 95 % | | 9 of 11 that ran | | listed |
+| Mismatch yield, 40 samples (mismatch_yield) | >= 95 % | | 40 of 40 (worst-case DNL 0.17 to 0.50 LSB) | | met |
 | Encoder bench and reset test | 0, 0 | 0, 0 | | | met |
 | Flow violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 225.1, 0.383 | | | met |
-| MDAC1 residue settling, drawn MDAC1 (mdac1) | <= 0.1 % | 0.0038 | run stops | 0.0012 | listed |
+| MDAC1 residue settling, drawn MDAC1 (mdac1) | <= 0.1 % | 0.0048 | 0.046 | 0.0014 | met |
 | SNDR, model (sndr) | >= 56 dB | not built | | | listed |
 | Model against transistors (model_agreement) | <= 2 dB | not built | | | listed |
 
 The comparator's complementary preamplifier holds its offset to 2.60 mV rms
 and its outer thresholds within 1 mV of their place when the input common mode
-moves by 10 mV, and the converter no longer loses a decision under strong
-overdrive at fast_hot (61.7 dB there, against 14.0 dB with the previous
-cell). Each comparator input now loads its source with 56 to 82 fF, and the
-block benches load the OTA with that 1.1 pF per side. With that load the drawn
-OTA misses its common-mode rows and its phase margin at typ and slow_cold,
-because the switch-control lines S and SB and the CMFB nets carry more wiring
-than the schematic estimated (doc/failures.md, sections 40 and 41); the
-converter built with it still meets its SNDR and wake-up rows at every
-corner. Of the 40 mismatch samples, 29 give no figure, most of them on the
-bench's 0.5 mV limit of threshold bracketing (signoff/pending).
+moves by 10 mV. Each comparator input loads its source with 56 to 82 fF, and
+the block benches load the OTA with that 1.1 pF per side. The drawn OTA meets
+its phase margins with its second stage at 210 uA a side and the CMFB tracks
+laid between the PMOS and NMOS switch gate lines, with VC on the capacitors'
+top plates (doc/failures.md, section 43). Its output common mode is 0.49 mV
+over its limit at fast_hot, because VC still couples unequally to the two
+sense plates (doc/attempts/ota_cm_error.md), so the planted OTA fault, which
+that row catches with 244 mV at typ, is still listed too. Every one of the 40
+mismatch samples gives a figure now and passes, judged at the worse end of
+each threshold's bracket (section 45).
 
 The crossings of the ranges were run once outside CI with `make crossings`,
 whose record is `doc/crossings.md`, on the circuit before the present OTA
@@ -106,7 +106,7 @@ CI run: zero DRC errors and an LVS match for each of the three cells.
 
 | Cell | Area |
 |---|---|
-| ota | 24,146 um2 |
+| ota | 24,281 um2 |
 | mdac_array | 32,044 um2 |
 | mdac1 | 80,871 um2 |
 
@@ -124,24 +124,22 @@ lines. The adc record is two runs of 16 codes, and the wake-up bench is one
 run released at CLK high whose own tail gives the settled code beside a
 shorter run released at CLK low. Each long bench prints cpu_s, and `.ci/run`
 prints the CPU seconds of the whole run. The table below lists the CPU seconds
-of the long benches in the clean-clone CI run of commit cab95ee.
+of the long benches in the clean-clone CI run of commit b6ab7c2.
 
 | Bench | Corners or samples | CPU s | Note |
 |---|---|---|---|
-| adc | typ | 3,761 | 190.2 per us, no retry |
-| adc | slow_cold | 3,954 | 200.0 per us, no retry |
-| adc | fast_hot | 3,596 | 181.9 per us, no retry |
-| wakeup | typ, slow_cold, fast_hot | 2,455, 2,418, 2,266 | 177 to 192 per us, no retry |
-| mismatch | 11 of 40 samples that ran | 2,737 | about 249 a sample; the 29 that stopped print none |
-| every other bench, the faults and mdac1 | | 15,522 | the remainder of the total, with the stopped mismatch samples |
-| whole run, as printed by `.ci/run` | | 36,709 | budget 28,000, missed and listed |
+| adc | typ | 2,904 | 146.9 per us, no retry |
+| adc | slow_cold | 3,031 | 153.3 per us, no retry |
+| adc | fast_hot | 2,800 | 141.6 per us, no retry |
+| wakeup | typ, slow_cold, fast_hot | 2,000, 2,019, 1,923 | 150 to 158 per us, no retry |
+| mismatch | 40 samples at slow_cold | 7,293 | 148 to 263 a sample, 182 on average |
+| every other bench, the faults and mdac1 | | 9,015 | the remainder of the total |
+| whole run, as printed by `.ci/run` | | 30,985 | budget 28,000, missed and listed |
 
-That run took 96 minutes of wall time on 8 cores, with `signoff/mdac1.toml`
-run after the converter's configuration. The run is 8,700 CPU s over its
-budget. The mismatch samples (about 250 CPU s
-each against 60), the drawn OTA's bench (four times its schematic's cost, run
-six times with the planted fault) and the comparators' preamplifiers account
-for the growth; the row is listed in `signoff/pending`.
+That run took 78 minutes of wall time on 8 cores, with `signoff/mdac1.toml`
+run after the converter's configuration. The run is 2,985 CPU s over its
+budget. The mismatch samples (182 CPU s each on average against the plan's
+60) are most of the overrun; the row is listed in `signoff/pending`.
 
 ## 4. Files
 
