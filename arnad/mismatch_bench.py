@@ -13,7 +13,7 @@ from arnad.spice import (ROOT, BenchError, corner_environment, run_ngspice, subc
                          write_spiceinit)
 from model import Flash, RecordError, Stage, linearity, read_record, write_record
 from model.converter import CODES, Converter, overlap_and_add
-from model.linearity import DNL_LIMIT_LSB, LSB, OVERRANGE_LSB
+from model.linearity import DNL_LIMIT_LSB, ramp
 from model.stage import FLASH_THRESHOLDS, SUBADC_THRESHOLDS, mcs_levels, ones, thermometer
 
 # ---------------------------------------------------------------------------
@@ -506,7 +506,7 @@ def dnl_bounds(low, high, points_per_lsb=128):
     for name in ("stage1", "stage2", "flash"):
         check_brackets(getattr(low, name).thresholds, getattr(high, name).thresholds, name)
 
-    x = sweep_inputs(points_per_lsb)
+    x, _ = ramp(points_per_lsb)
     read_low = later_codes(high.stage1.bits(x), x, low, high)
     read_high = later_codes(low.stage1.bits(x), x, low, high)
 
@@ -543,14 +543,6 @@ def dnl_bounds(low, high, points_per_lsb=128):
         surely_missing=int(np.count_nonzero(largest == 0)),
         maybe_missing=int(np.count_nonzero(smallest == 0)),
     )
-
-
-def sweep_inputs(points_per_lsb):
-    """The model's fine ramp over full scale and beyond each end."""
-    span = 2.0 + 2 * OVERRANGE_LSB * LSB
-    count = int(round(span / LSB * points_per_lsb))
-    step = span / count
-    return -1.0 - OVERRANGE_LSB * LSB + step * (np.arange(count) + 0.5)
 
 
 # ---------------------------------------------------------------------------

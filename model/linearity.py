@@ -37,12 +37,17 @@ class Linearity:
         return self.missing_codes.size == 0 and self.dnl_max <= DNL_LIMIT_LSB
 
 
-def sweep(converter, points_per_lsb):
-    """Codes for a uniform input ramp over full scale and 32 LSB beyond each end."""
+def ramp(points_per_lsb):
+    """Uniform inputs over full scale and 32 LSB beyond each end, and their step."""
     span = 2.0 + 2 * OVERRANGE_LSB * LSB
     count = int(round(span / LSB * points_per_lsb))
     step = span / count
-    x = -1.0 - OVERRANGE_LSB * LSB + step * (np.arange(count) + 0.5)
+    return -1.0 - OVERRANGE_LSB * LSB + step * (np.arange(count) + 0.5), step
+
+
+def sweep(converter, points_per_lsb):
+    """Codes of the ramp, and its step."""
+    x, step = ramp(points_per_lsb)
     return converter.convert(x), step
 
 
