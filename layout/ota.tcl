@@ -852,6 +852,11 @@ proc ota::floorplan {C PA PB NA NB BN LP LN} {
     return [list $x0 $xr $bottom $top]
 }
 
+# the nets of order that are in nets, in the order of order
+proc ota::within {order nets} {
+    return [lmap net $order { expr {$net in $nets ? $net : [continue]} }]
+}
+
 # Track order of the shared logic zone, top (P row) to bottom (N row).  P and
 # N items are aligned one to one, so wherever a P drop and an N drop of
 # different nets fall together, the N net's track must lie below the P net's.
@@ -910,13 +915,12 @@ proc ota::sharedOrder {LP LN} {
     }
     # in the order of cmfbNets: driven nets at the edges, floating ones in
     # the middle
-    set quiet [lmap net $ota::cmfbNets { expr {$net in $quiet ? $net : [continue]} }]
+    set quiet [within $ota::cmfbNets $quiet]
     # gate lines of the CMFB switches next to their own rows, so their drops
     # run beside the CMFB nets' drops as short a way above as below
-    set pfirst [lmap net $ota::pGates { expr {$net in $controls ? $net : [continue]} }]
-    set controls [concat $pfirst [lmap net $controls { expr {$net in $pfirst ? [continue] : $net} }]]
-    set nlast [lmap net [lreverse $ota::nGates] { expr {$net in $low ? $net : [continue]} }]
-    set low [concat [lmap net $low { expr {$net in $nlast ? [continue] : $net} }] $nlast]
+    set controls [lead [within $ota::pGates $controls] $controls]
+    set nlast [within [lreverse $ota::nGates] $low]
+    set low [concat [lsearch -all -inline -not -regexp $low "^([join $nlast |])\$"] $nlast]
     set order {}
     foreach net $pn { if {$net ni $nn} { lappend order $net } }
     set order [concat $order $controls - - $quiet - - $low]
