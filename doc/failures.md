@@ -524,9 +524,10 @@ power-down release. The drawn MDAC1 gives 0.0350 % at slow_cold, and
 (`signoff sim signoff/mdac1.toml mdac_settle --corner slow_cold`, then typ
 and fast_hot, extracted, OTA of commit cdfca9b). At slow_cold the figure
 moves to 0.0293 % with a 2 ns bound over the whole long phase, so it carries
-about 0.006 % of numerical uncertainty. tb/rdy_wake.sp runs the converter
-through the release at the steady settings (RDY 358.6 ns after it at
-slow_cold); without the breakpoints it stops at 455 ns.
+about 0.006 % of numerical uncertainty. A converter deck of
+arnad/converter.py at the steady settings, cut to the first 700 ns, ran
+through the release with the breakpoints (RDY 358.6 ns after it at
+slow_cold) and stopped at 455 ns without them.
 
 Two hazards were seen on the way and are not yet mended: RDY overshoots VDDA
 by 67 mV at slow_cold, and R dips to 0.40 V for about 1.5 ns at the wake-up
