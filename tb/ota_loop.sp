@@ -42,6 +42,7 @@ VKC   kc    0 pwl(0 0 {tkick+tper} 0 {tkick+tper+0.2n} 0.1)
 EKDP  kdp   0 kd 0  0.5
 EKDN  kdn   0 kd 0 -0.5
 
+* ================================================================ SHA hold, beta 0.88
 .subckt sha_hold vdda vcm vcmi ibs p1 p2 pd rdy rst rstb amp ampb kdp kdn kc sop son
 XSHA  vdda 0 ssp ssn sop son vcm ibs p1 p2 pd rdy ota
 * 1.2 pF per side as 8 units of 150 fF, bottom plates to the output in hold
@@ -104,6 +105,7 @@ CKCSP kc  sop 20f
 CKCSN kc  son 20f
 .ends sha_hold
 
+* ================================================================ MDAC amplification, beta 0.10
 .subckt mdac_amp vdda vcm vcmi ibm p1 p2 pd rdy rst rstb amp ampb kdp kdn kc mop mon
 XMDA  vdda 0 msp msn mop mon vcm ibm p1 p2 pd rdy ota
 XMIP1 vcm msp cap_cmim w=10u l=10u
