@@ -66,8 +66,9 @@ settings-check: setup rtl layout
 # ---------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI
 # ---------------------------------------------------------------------------
+# BENCHES="ota_ac ota_loop" narrows the run to those benches
 crossings: setup rtl layout
-	$(PYTHON) -m arnad.crossings
+	$(PYTHON) -m arnad.crossings $(BENCHES)
 
 # ---------------------------------------------------------------------------
 # Drawn first-stage MDAC: ota, mdac_array and mdac1 in build/layout

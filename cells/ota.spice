@@ -4,27 +4,33 @@
 .subckt ota VDDA VSS INP INN OUTP OUTN VCM IBIAS P1 P2 PD RDY
 
 * ---------------------------------------------------------------- supply cut
-* 120/0.2 um header: about 20 mV at slow_cold, 90 nA of leakage at fast_hot.
-* At 0.2 um a PMOS leaks a quarter of what it does at 0.13 um per unit of
-* drive, so the wider header costs less power-down current than the old one.
-XHD   VDDI  PD    VDDA VDDA sg13_lv_pmos w=120u l=0.2u ng=12
+* 180/0.2 um header: 20 mV at 1.08 V and 85 C, where every millivolt of VDDI
+* is headroom for the output swing. At 0.2 um a PMOS leaks a quarter of what
+* it does at 0.13 um per unit of drive, which keeps power-down current low.
+XHD   VDDI  PD    VDDA VDDA sg13_lv_pmos w=180u l=0.2u ng=18
 
 * ---------------------------------------------------------------- bias
-XB0   IBIAS IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
-XB1   VBP   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
+* IBIAS lands on a 2.5 um diode, so the 42 um stage-2 sinks take 16.8 x
+* IBIAS (about 245 uA at typ) at 80 % of the density of a 2 um diode: their
+* Vdsat fits the output swing at 1.08 V and 85 C. The other mirrors follow.
+XB0   IBIAS IBIAS VSS  VSS  sg13_lv_nmos w=2.5u l=1u
+XB1   VBP   IBIAS VSS  VSS  sg13_lv_nmos w=2.5u l=1u
 XB2   VBP   VBP   VDDI VDDI sg13_lv_pmos w=4u   l=0.5u
 * folding sources on their own diode, at a quarter of the tail's density
-XB1Q  VBQ   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
+XB1Q  VBQ   IBIAS VSS  VSS  sg13_lv_nmos w=2.5u l=1u
 XB3   VBQ   VBQ   VDDI VDDI sg13_lv_pmos w=16u  l=0.5u
-* NMOS cascode gate: replica of M5 over 0.22 V of resistor drop
+* NMOS cascode gate: replica of M5 over a 1.1/1 um NMOS with its gate at VCN.
+* Its drop follows the Vdsat of M7 over corners (0.19 V at slow_cold, 0.29 V
+* at 1.08 V and 85 C with fast devices), where a resistor's drop grew with the
+* bias current and left M5 no room at 85 C.
 XB4   VCN   VBP   VDDI VDDI sg13_lv_pmos w=4u   l=0.5u
 XB5   VCN   VCN   NCR  VSS  sg13_lv_nmos w=8u   l=1u
-XRCN  NCR   VSS   VSS  rppd w=1u l=85u
+XB6   NCR   VCN   VSS  VSS  sg13_lv_nmos w=1.1u l=1u
 * PMOS cascode gate: a diode at 12 times the density of M3 under a small
 * resistor drop, so the headroom of M2 follows its own Vdsat over corners
-XRCP  VDDI  PCR   VSS  rppd w=1u l=26u
+XRCP  VDDI  PCR   VSS  rppd w=1u l=19u
 XB8   VCP   VCP   PCR  VDDI sg13_lv_pmos w=2u   l=0.5u
-XB9   VCP   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
+XB9   VCP   IBIAS VSS  VSS  sg13_lv_nmos w=2.5u l=1u
 
 * ---------------------------------------------------------------- stage 1
 * folded cascode, so the gate level of stage 2 is free of the input stack
@@ -44,11 +50,12 @@ XM7A  FA    VBL   VSS  VSS  sg13_lv_nmos w=120u l=2u    ng=12
 XM7B  FB    VBL   VSS  VSS  sg13_lv_nmos w=120u l=2u    ng=12
 
 * ---------------------------------------------------------------- stage 2
-* 210 uA per side: gm2 keeps the second pole clear of the SHA's crossover
-* with the drawn X1 wiring. The density of 28 um at 150 uA holds X1 below the
-* PMOS cascode limit at fast_hot.
-XM9A  OUTP  X1A   VDDI VDDI sg13_lv_pmos w=40u  l=0.3u  ng=4
-XM9B  OUTN  X1B   VDDI VDDI sg13_lv_pmos w=40u  l=0.3u  ng=4
+* 245 uA per side at typ: gm2 keeps the second pole clear of the SHA's
+* crossover with the drawn X1 wiring at slow_cold. The 48 um width sets
+* X1 = VDDI - Vsg9 between the cascodes' limits: high enough over FA for M5
+* at 1.08 V and 85 C, low enough under PA for M3 at fast_hot.
+XM9A  OUTP  X1A   VDDI VDDI sg13_lv_pmos w=48u  l=0.3u  ng=4
+XM9B  OUTN  X1B   VDDI VDDI sg13_lv_pmos w=48u  l=0.3u  ng=4
 XM11A OUTP  IBIAS VSS  VSS  sg13_lv_nmos w=42u  l=1u    ng=6
 XM11B OUTN  IBIAS VSS  VSS  sg13_lv_nmos w=42u  l=1u    ng=6
 
@@ -84,7 +91,7 @@ XDC   VBL   VC    VDDI VDDI sg13_lv_pmos w=8u   l=1u
 * exactly VCM. During the preset VC is tied to VCB, which closes that copy on
 * itself, so the diode then takes IBIAS instead (the open-loop estimate).
 XCB0  VCB   VCB   VDDI VDDI sg13_lv_pmos w=8u   l=1u
-XCB1  NCB   IBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u
+XCB1  NCB   IBIAS VSS  VSS  sg13_lv_nmos w=2.5u l=1u
 XCB2  VCB   PRE   NCB  VSS  sg13_lv_nmos w=1u   l=0.13u
 * The copy's mirror is cascoded from VCN and its input sits at one NMOS Vgs,
 * so the copy and the diode see the same drain levels. A plain mirror left
@@ -215,5 +222,6 @@ XPD25 NCM   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XPD26 SEN   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XPD27 NCK   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XPD28 NCD   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XPD29 NCR   PD    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 .ends ota

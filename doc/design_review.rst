@@ -243,3 +243,10 @@ The table below lists each case with its fix and the bench that covers it.
      - minor
      - The note now matches sha_core.
      - reading of doc/failures.md
+   * - LR-8
+     - At 1.08 V and 85 C the OTA's NMOS cascodes left saturation (gain
+       55.6 to 59.2 dB).
+     - serious
+     - Cascode bias from an NMOS tracking Vdsat; sparser stage-2 sinks;
+       wider header.
+     - ``ota_ac`` at the 1.08 V, 85 C crossings

@@ -34,8 +34,6 @@ namespace eval ota {
     # diode XD0 folded into 4 um fingers shifted its mirror ratio to M7 enough
     # to move VC by 0.1 V and take the CMFB phase margin from 68 to 43 deg.
     variable fold [dict create]
-    # long resistors drawn as equal pieces in series
-    variable pieces [dict create XRCN 3]
     # source and drain stubs of a single-finger device
     variable stub 0.5
 }
@@ -369,7 +367,7 @@ proc ota::tap {kind net x edge f row h} {
 # A row is a list of items placed left to right from x0: a device name,
 # {dev NAME F} to set the gate side of one device in the centre row,
 # {tap n|p NET}, {gap UM}, {well NET} and {wellend} around an N-well
-# section, {res NAME}, {resgroup PIECE...} for pieces stacked across the row.
+# section, {res NAME}.
 # A row aligned to another starts each item no left of that row's item.
 proc ota::row {name x0 edge f items {h 0} {align {}}} {
     variable rows
@@ -388,16 +386,6 @@ proc ota::row {name x0 edge f items {h 0} {align {}}} {
             gap  { set x [expr {$x + [lindex $item 1]}] }
             well    { set wellnet [lindex $item 1]; set wellx $x }
             res     { set x [expr {[res [lindex $item 1] $x $edge $f $name] + 0.6}] }
-            resgroup {
-                set xe $x
-                set k 0
-                foreach piece [lrange $item 1 end] {
-                    set xe [expr {max($xe, [res $piece [expr {$x + 1.0 * $k}] \
-                        [expr {$edge - $f * 3.2 * $k}] $f $name])}]
-                    incr k
-                }
-                set x [expr {$xe + 0.6}]
-            }
             wellend { lappend wells [list $wellnet $wellx [expr {$x - 0.6}]] }
             tap  {
                 set th [expr {$h > 0 ? $h : 1.0}]
@@ -469,10 +457,8 @@ proc ota::itemNets {items {side 0}} {
     foreach item $items {
         set kind [lindex $item 0]
         if {$kind in {gap well wellend}} continue
-        if {$kind in {res resgroup}} {
-            foreach piece [lrange $item 1 end] {
-                foreach net [lrange [resNets $piece] 0 1] { if {$net ni $nets} { lappend nets $net } }
-            }
+        if {$kind eq "res"} {
+            foreach net [lrange [resNets [lindex $item 1]] 0 1] { if {$net ni $nets} { lappend nets $net } }
             continue
         }
         if {$side != 0} {
@@ -719,22 +705,12 @@ proc ota::res {name x edge f row} {
     return [expr {$ox - $by0}]
 }
 
-# nets, length and width of one resistor piece; piece k of n lies between
-# NAME_m(k-1) and NAME_mk, the ends being the schematic's nets
+# nets, length and width of one resistor
 proc ota::resNets {name} {
     variable dev
-    variable pieces
-    set base [regsub {_[0-9]+$} $name {}]
-    lassign $dev($base) model nets params
+    lassign $dev($name) model nets params
     lassign $nets a b
-    set l [dict get $params l]
-    if {[regexp {_([0-9]+)$} $name -> k]} {
-        set n [dict get $pieces $base]
-        set l [expr {$l / double($n)}]
-        if {$k > 1} { set a ${base}_m[expr {$k - 1}] }
-        if {$k < $n} { set b ${base}_m$k }
-    }
-    return [list $a $b $l [dict get $params w]]
+    return [list $a $b [dict get $params l] [dict get $params w]]
 }
 
 # ---------------------------------------------------------------- output
@@ -987,7 +963,7 @@ proc ota::build {} {
     # Every matched pair is split in halves and crossed over the centre line:
     # A then B above it, B then A below it at the same places.
     set PA [list {well VDDI} {tap n VDDI} XM2A_1 XM2B_1 XM3A_1 XM3B_1 XM9A_1 XM9B_1 \
-        XB4 XDF XB8 {tap n VDDI} {wellend} {gap 2} {res XRZA} {resgroup XRCN_1 XRCN_2 XRCN_3}]
+        XB4 XDF XB8 {tap n VDDI} {wellend} {gap 2} {res XRZA}]
     set PB [list {well VDDI} {tap n VDDI} XM2B_2 XM2A_2 XM3B_2 XM3A_2 XM9B_2 XM9A_2 \
         XDC XCB0 XCC0 {tap n VDDI} {wellend} {gap 2} {res XRZB} {res XRCP}]
     set NA [list {tap p VSS} XM7A_1 XM7B_1 XM5A_1 XM5B_1 XM11A_1 XM11B_1 \
@@ -996,8 +972,8 @@ proc ota::build {} {
         XPD13 XPD3 XPD6 XPD15 XPD19 XPD22 XPD23 {tap p VSS}]
     set BN [list {well VDDA} {tap n VDDA} XHD {tap n VDDA} {wellend} {gap 4.0} \
         {well VDDI} {tap n VDDI} XB3 {tap n VDDI} {wellend} {gap 1.5} {tap p VSS} \
-        XB0 XB1 XB1Q XB9 XB5 XD0 XCB1 XCB2 XCC4 XCC1 XCC2 XCC5 XCC3 \
-        XPD0 XPD1 XPD4 XPD7 XPD8 XPD9 XPD10 XPD11 XPD16 XPD17 XPD24 XPD25 XPD27 XPD28 \
+        XB0 XB1 XB1Q XB9 XB5 XB6 XD0 XCB1 XCB2 XCC4 XCC1 XCC2 XCC5 XCC3 \
+        XPD0 XPD1 XPD4 XPD7 XPD8 XPD9 XPD10 XPD11 XPD16 XPD17 XPD24 XPD25 XPD27 XPD28 XPD29 \
         {tap p VSS}]
     set LP [list {well VDDA} {tap n VDDA} XL0 XL1 XL4 XL6 XL7 XL10 XL11 XL30 XL14 XL15 XL18 \
         XL12 XL20 XL21 XL24 XL26 XSA1P XSA2P XSB1P XSB2P XSA3P XSA4P XSB3P XSB4P XSS1P XSS2P \

@@ -178,7 +178,7 @@ The other targets below are run by hand and record their results.
 | `make layout` | draws ota, mdac_array and MDAC1 with Magic into `build/layout/` |
 | `make adc` | the whole converter at typical, and `doc/spectrum_typ.png` |
 | `make settings-check` | the adc record at the tight and the fast simulator settings, compared decision by decision |
-| `make crossings` | block benches at the crossings of the ranges, the SHA's distortion and the over-range inputs, written to `doc/crossings.md` |
+| `make crossings` | block benches at the crossings of the ranges, the SHA's distortion and the over-range inputs, written to `doc/crossings.md`; `BENCHES="ota_ac"` runs only the benches named |
 
 A single bench at a single corner is run while designing with
 `signoff sim signoff/arnad.toml BENCH --corner typ`.

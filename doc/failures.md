@@ -568,3 +568,52 @@ and 142 to 232 CPU s a sample
 schematic residues and thresholds with the drawn OTA and array, commit
 fb8ac19). The 60 CPU s of the plan is not met: the residue deck alone
 spends 115 to 125 s on about 1,580 transistors over ten cycles.
+
+## 46. OTA gain at 1.08 V and 85 C
+
+The drawn OTA gave 57.3, 59.2 and 55.6 dB of gain over the residue swing at
+1.08 V and 85 C with typical, slow and fast devices, against 68, while the
+three sign-off corners gave 73.3 dB or more
+(`signoff sim crossings/crossings.toml ota_ac --corner tt_hot_low_supply`,
+`ss_hot_low_supply` and `ff_hot_low_supply`, drawn OTA of commit 734f8ab).
+No bench had run typical or slow devices at that crossing.
+
+Cause: the NMOS cascodes XM5A and XM5B sat 35 to 57 mV inside their knee
+over the whole swing (schematic, ss at 1.08 V and 85 C), and the output PMOS
+XM9 reached its knee at the top of the swing. The cascode gate was a replica
+of M5 over an 85 um rppd, whose drop is the bias current times a resistor.
+The constant-gm bias current rises at 85 C, so the folding node stood 0.28 V
+above ground while M7 needed about 0.24 V. X1 sits at VDDI - Vsg9, about
+0.40 V there, so M5 had 0.12 V against a Vdsat of 0.15 V.
+
+Fix, in four parts:
+
+- The resistor under the replica is an NMOS, 1.1/1 um with its gate at VCN.
+  Its drop follows the Vdsat of M7 over corners and no longer grows with the
+  current: the folding node moved from 0.28 to 0.26 V at ss, 85 C, and from
+  0.34 to 0.29 V at ff, 85 C, and from 0.20 to 0.19 V at slow_cold
+  (schematic).
+- IBIAS lands on a 2.5 um diode instead of 2 um, the other mirrors grown
+  with it, so the 42 um stage-2 sinks run 16.8 instead of 21 times IBIAS
+  (about 245 uA a side at typ) at 80 % of the density, and their Vdsat fits
+  the lower half of the swing. With the lower current and M9 at 48 um
+  instead of 40 um, Vsg9 falls and X1 rises over the NMOS cascode.
+- The PMOS cascode's resistor is 19 um instead of 26 um, which gives M3 back
+  from M2 the room that the higher X1 takes at fast_hot.
+- The header is 180/0.2 um instead of 120/0.2 um, for about 15 mV more VDDI
+  at 1.08 V and 85 C.
+
+X1 = VDDI - Vsg9 has to clear the NMOS cascode at 1.08 V and 85 C and stay
+under the PMOS cascode at fast_hot, and Vsg9 is lower with fast devices, so
+the window is narrow. A first cut with a 3 um diode (14 times IBIAS, about
+200 uA a side at typ) and M9 at 40 um met every headroom and gain row, but
+its SHA loop lost 17 deg at slow_cold, 53.6 deg against 60, where the
+second stage ran only 130 to 150 uA (`signoff sim signoff/arnad.toml ota_loop
+--corner slow_cold`, drawn OTA, uncommitted). The 2.5 um diode and the wider
+M9 give back gm2 at the same X1.
+
+On the drawn OTA, gain is now 76.4, 76.2 and 76.5 dB at typ, slow_cold and
+fast_hot, headroom 77.7, 56.8 and 62.5 mV, ota_stability 70.9, 67.6 and
+65.4 deg and cmfb_stability 55.9, 52.7 and 56.4 deg
+(`signoff sim signoff/arnad.toml ota_ac` and `ota_loop` at each corner,
+drawn OTA, the cells of the commit that brought this section).
