@@ -27,7 +27,17 @@ code c from 0 to 14 and passes the residue r = 8x - (c - 7). The output code is
 D = 64 c1 + 8 c2 + c3, with a latency of two clock periods. VALID rises two
 codes after the power-down synchroniser releases (WAKE_CYCLES = 2 in
 `rtl/encoder.sv`), which is when the first sample taken after the bias's RDY
-reaches the output at every corner.
+reaches the output at every corner. PD must stay high across at least one
+falling CLK edge, where the encoder samples it; a shorter pulse disturbs the
+conversions while VALID stays high.
+
+CLK must have a 50 % duty cycle, as in every bench. MDAC1 amplifies while CLK
+is high, and with CLK high for 40 % of the period the residue bench on the
+drawn MDAC1 leaves 0.146 % of the residue unsettled at slow_cold, against the
+0.1 % of residue_settling (0.063 % at 45 %, 0.040 % at 50 %;
+`signoff sim signoff/mdac1.toml mdac_settle --corner slow_cold` on commit
+4c870f8, with the amplification phase of `tb/mdac_settle.inc` cut to 195 and
+220 ns of the 500 ns period for the first two).
 
 ## 2. Results
 
@@ -74,18 +84,24 @@ The comparator's complementary preamplifier holds its offset to 2.60 mV rms
 and its outer thresholds within 1 mV of their place when the input common mode
 moves by 10 mV. Each comparator input loads its source with 56 to 82 fF, and
 the block benches load the OTA with that 1.1 pF per side. The drawn OTA meets
-its phase margins with its second stage at 210 uA a side and the CMFB tracks
-laid between the PMOS and NMOS switch gate lines, with VC on the capacitors'
-top plates (doc/failures.md, section 43). Its output common mode is 0.49 mV
+its phase margins with its second stage at about 245 uA a side at typ and the
+CMFB tracks laid between the PMOS and NMOS switch gate lines, with VC on the
+capacitors' top plates (doc/failures.md, section 43). Its gain holds 68 dB at
+1.08 V and 85 C too, since its NMOS cascode bias stands on an NMOS that
+follows the sinks' Vdsat over corners (section 46). Its output common mode is 0.49 mV
 over its limit at fast_hot, because VC still couples unequally to the two
 sense plates (doc/attempts/ota_cm_error.md), so the planted OTA fault, which
 that row catches with 244 mV at typ, is still listed too. Every one of the 40
 mismatch samples gives a figure now and passes, judged at the worse end of
 each threshold's bracket (section 45).
 
-The crossings of the ranges were run once outside CI with `make crossings`,
-whose record is `doc/crossings.md`, on the circuit before the present OTA
-reset switches and comparator: 45 of 55 rows were met there. They have not
+The crossings of the ranges run outside CI with `make crossings`, whose
+record is `doc/crossings.md`; each row names its run. The OTA's gain bench ran
+there on the drawn OTA of commit 4c870f8: ota_gain holds at every crossing,
+70.4 dB at worst (fast devices, 1.08 V, 85 C), and ota_headroom misses at
+1.08 V and 85 C, 9.0 mV at worst, where the output PMOS nears its knee at the
+top of the swing (listed). The other benches' rows there are from an earlier
+circuit, before the present OTA reset switches and comparator, and have not
 been run again.
 
 The spectrum below is that of an earlier circuit's 32 codes at typical

@@ -616,4 +616,8 @@ On the drawn OTA, gain is now 76.4, 76.2 and 76.5 dB at typ, slow_cold and
 fast_hot, headroom 77.7, 56.8 and 62.5 mV, ota_stability 70.9, 67.6 and
 65.4 deg and cmfb_stability 55.9, 52.7 and 56.4 deg
 (`signoff sim signoff/arnad.toml ota_ac` and `ota_loop` at each corner,
-drawn OTA, the cells of the commit that brought this section).
+drawn OTA of commit 4c870f8). At 1.08 V and 85 C the gain is 71.0, 71.4 and
+70.4 dB with typical, slow and fast devices (`make crossings
+BENCHES=ota_ac`, doc/crossings.md, commit 4c870f8). The headroom there is
+still 21.3, 33.8 and 9.0 mV, the output PMOS near its knee at the top of the
+swing, and that miss is listed under crossings_ota.
