@@ -43,7 +43,7 @@ drawn MDAC1 leaves 0.146 % of the residue unsettled at slow_cold, against the
 
 The table below lists each row of the specification and of the project with
 its latest figure. The figures come from the clean-clone run of `.ci/run` on
-commit b6ab7c2 (the sign-off run of `signoff/arnad.toml` and
+commit f340549 (the sign-off run of `signoff/arnad.toml` and
 `signoff/mdac1.toml`); later commits change only the pending list, the
 documents and the layout picture. In that run the OTA and the MDAC array are their
 drawings, extracted by Magic (capacitance only), and every other block is its
@@ -53,30 +53,30 @@ their reasons, in `signoff/pending`, which CI prints.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| OTA DC gain, smallest over r = -1 to +1 (ota_gain), drawn OTA | >= 68 dB | 74.07 | 74.33 | 73.31 | met |
-| OTA headroom over the swing (ota_headroom), drawn OTA | >= 50 mV | 72.8 | 59.6 | 68.8 | met |
-| OTA output common mode from VCM (ota_cm_error), drawn OTA | <= 10 mV | 6.26 | 7.00 | 10.49 | listed |
-| OTA phase margin (ota_stability), drawn OTA | >= 60 deg | 71.5 | 71.0 | 65.9 | met |
-| CMFB phase margin (cmfb_stability), drawn OTA | >= 45 deg | 58.3 | 53.4 | 58.7 | met |
+| OTA DC gain, smallest over r = -1 to +1 (ota_gain), drawn OTA | >= 68 dB | 76.42 | 76.23 | 76.49 | met |
+| OTA headroom over the swing (ota_headroom), drawn OTA | >= 50 mV | 77.7 | 56.8 | 62.5 | met |
+| OTA output common mode from VCM (ota_cm_error), drawn OTA | <= 10 mV | 6.37 | 6.74 | 10.19 | listed |
+| OTA phase margin (ota_stability), drawn OTA | >= 60 deg | 70.9 | 67.6 | 65.4 | met |
+| CMFB phase margin (cmfb_stability), drawn OTA | >= 45 deg | 55.9 | 52.7 | 56.4 | met |
 | Bias start-up (bias_startup) | <= 2 us | 0.978 | 1.050 | 0.973 | met |
-| Residue settling, six codes (residue_settling) | <= 0.1 % | 0.0048 | 0.044 | 0.0012 | met |
-| Settled residue against 8x - (c - 7) (residue_static_error) | <= 0.25 LSB | 0.170 | 0.160 | 0.190 | met |
+| Residue settling, six codes (residue_settling) | <= 0.1 % | 0.0040 | 0.039 | 0.0014 | met |
+| Settled residue against 8x - (c - 7) (residue_static_error) | <= 0.25 LSB | 0.162 | 0.160 | 0.172 | met |
 | Flash decisions 5 mV from T9 (flash_decision) | 0 errors | 0 | 0 | 0 | met |
 | Flash decisions 5 mV from T1, T15 at VCM +/- 10 mV (flash_decision_outer) | 0 errors | 0 | 0 | 0 | met |
 | Comparator offset, rms, 16 samples (comparator_offset) | <= 4 mV | | 2.60 | | met |
 | Phase non-overlap, min and max | 1 to 4 ns | 1.80 | 3.07, 3.08 | 1.20 | met |
 | Top-plate phase lead (phase_lead) | >= 3 ns | 4.25 | 6.18 | 3.39 | met |
-| Power-down current (pd_current) | <= 3 uA | | | 1.10 | met |
+| Power-down current (pd_current) | <= 3 uA | | | 1.23 | met |
 | Power-down reference current | <= 1 uA | 0.030 | 0.001 | 0.847 | met |
 | Power-down input current | <= 1 uA | 0.003 | 0.004 | 0.127 | met |
-| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 62.36 (SFDR 64.3) | 64.56 (SFDR 70.2) | 61.33 (SFDR 65.7) | met |
-| Active power (active_power) | <= 6 mW | 4.38 | 2.67 | 6.98 | met at typ, where the row is set |
+| SNDR, whole converter (adc_sndr_typ, adc_sndr) | >= 56 dB | 62.36 (SFDR 64.3) | 64.56 (SFDR 70.2) | 61.74 (SFDR 68.0) | met |
+| Active power (active_power) | <= 6 mW | 3.99 | 2.40 | 6.41 | met at typ, where the row is set |
 | Wake-up, both CLK levels (wakeup) | <= 5 us | 2.50 | 2.50 | 2.50 | met |
 | Wake-up stretch | <= 2 us | 2.50 | 2.50 | 2.50 | missed (stretch) |
-| Mismatch yield, 40 samples (mismatch_yield) | >= 95 % | | 40 of 40 (worst-case DNL 0.17 to 0.50 LSB) | | met |
+| Mismatch yield, 40 samples (mismatch_yield) | >= 95 % | | 40 of 40 (worst-case DNL 0.16 to 0.36 LSB) | | met |
 | Encoder bench and reset test | 0, 0 | 0, 0 | | | met |
 | Flow violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 225.1, 0.383 | | | met |
-| MDAC1 residue settling, drawn MDAC1 (mdac1) | <= 0.1 % | 0.0048 | 0.046 | 0.0014 | met |
+| MDAC1 residue settling, drawn MDAC1 (mdac1) | <= 0.1 % | 0.0042 | 0.040 | 0.0015 | met |
 | SNDR, model (sndr) | >= 56 dB | not built | | | listed |
 | Model against transistors (model_agreement) | <= 2 dB | not built | | | listed |
 
@@ -88,10 +88,10 @@ its phase margins with its second stage at about 245 uA a side at typ and the
 CMFB tracks laid between the PMOS and NMOS switch gate lines, with VC on the
 capacitors' top plates (doc/failures.md, section 43). Its gain holds 68 dB at
 1.08 V and 85 C too, since its NMOS cascode bias stands on an NMOS that
-follows the sinks' Vdsat over corners (section 46). Its output common mode is 0.49 mV
-over its limit at fast_hot, because VC still couples unequally to the two
-sense plates (doc/attempts/ota_cm_error.md), so the planted OTA fault, which
-that row catches with 244 mV at typ, is still listed too. Every one of the 40
+follows the folding sinks' Vdsat over corners (section 46). Its output common
+mode is 0.19 mV over its limit at fast_hot, because VC still couples unequally
+to the two sense plates (doc/attempts/ota_cm_error.md), so the planted OTA
+fault, which that row catches with 246.5 mV at typ, is still listed too. Every one of the 40
 mismatch samples gives a figure now and passes, judged at the worse end of
 each threshold's bracket (section 45).
 
@@ -122,9 +122,9 @@ CI run: zero DRC errors and an LVS match for each of the three cells.
 
 | Cell | Area |
 |---|---|
-| ota | 24,281 um2 |
+| ota | 25,253 um2 |
 | mdac_array | 32,044 um2 |
-| mdac1 | 80,871 um2 |
+| mdac1 | 81,742 um2 |
 
 The picture is written by `layout/plot.py` from `build/layout/mdac1.gds`.
 
@@ -140,21 +140,21 @@ lines. The adc record is two runs of 16 codes, and the wake-up bench is one
 run released at CLK high whose own tail gives the settled code beside a
 shorter run released at CLK low. Each long bench prints cpu_s, and `.ci/run`
 prints the CPU seconds of the whole run. The table below lists the CPU seconds
-of the long benches in the clean-clone CI run of commit b6ab7c2.
+of the long benches in the clean-clone CI run of commit f340549.
 
 | Bench | Corners or samples | CPU s | Note |
 |---|---|---|---|
-| adc | typ | 2,904 | 146.9 per us, no retry |
-| adc | slow_cold | 3,031 | 153.3 per us, no retry |
-| adc | fast_hot | 2,800 | 141.6 per us, no retry |
-| wakeup | typ, slow_cold, fast_hot | 2,000, 2,019, 1,923 | 150 to 158 per us, no retry |
-| mismatch | 40 samples at slow_cold | 7,293 | 148 to 263 a sample, 182 on average |
-| every other bench, the faults and mdac1 | | 9,015 | the remainder of the total |
-| whole run, as printed by `.ci/run` | | 30,985 | budget 28,000, missed and listed |
+| adc | typ | 3,051 | 154.3 per us, no retry |
+| adc | slow_cold | 3,144 | 159.0 per us, no retry |
+| adc | fast_hot | 2,880 | 145.7 per us, no retry |
+| wakeup | typ, slow_cold, fast_hot | 2,027, 2,025, 1,912 | 150 to 159 per us, no retry |
+| mismatch | 40 samples at slow_cold | 6,161 | 125 to 223 a sample, 154 on average |
+| every other bench, the faults and mdac1 | | 8,788 | the remainder of the total |
+| whole run, as printed by `.ci/run` | | 29,988 | budget 28,000, missed and listed |
 
-That run took 78 minutes of wall time on 8 cores, with `signoff/mdac1.toml`
-run after the converter's configuration. The run is 2,985 CPU s over its
-budget. The mismatch samples (182 CPU s each on average against the plan's
+That run took 75 minutes of wall time on 8 cores, with `signoff/mdac1.toml`
+run after the converter's configuration. The run is 1,988 CPU s over its
+budget. The mismatch samples (154 CPU s each on average against the plan's
 60) are most of the overrun; the row is listed in `signoff/pending`.
 
 ## 4. Files
