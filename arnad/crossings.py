@@ -2,7 +2,6 @@
 # crossings.py: block benches at the crossings, written to doc/crossings.md
 # ===========================================================================
 import csv
-import re
 import shutil
 import subprocess
 import sys
@@ -59,20 +58,15 @@ def earlier_rows(benches):
     """Rows of the benches left out of this run, from the record as it stands."""
     if not OUTPUT.exists():
         return []
-    text = OUTPUT.read_text()
-    # the first record had no Run column and named its one run in the text
-    first = re.search(r"schematic, commit (.+?), run on\s+(\S+)\.", text)
     rows = []
     in_table = False
-    for line in text.splitlines():
+    for line in OUTPUT.read_text().splitlines():
         if line.startswith("| Bench | Corner | Row |"):
             in_table = True
             continue
         if not in_table or not line.startswith("| ") or line.startswith("|---"):
             continue
         fields = [field.strip() for field in line.strip().strip("|").split(" | ")]
-        if len(fields) == 6 and first:
-            fields.append(f"{first.group(1)}, {first.group(2)}, schematic")
         if len(fields) != 7:
             raise SystemExit(f"crossings: cannot read this row of {OUTPUT}: {line}")
         if fields[0] not in benches:

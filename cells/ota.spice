@@ -20,9 +20,9 @@ XB2   VBP   VBP   VDDI VDDI sg13_lv_pmos w=4u   l=0.5u
 XB1Q  VBQ   IBIAS VSS  VSS  sg13_lv_nmos w=2.5u l=1u
 XB3   VBQ   VBQ   VDDI VDDI sg13_lv_pmos w=16u  l=0.5u
 * NMOS cascode gate: replica of M5 over a 1.1/1 um NMOS with its gate at VCN.
-* Its drop follows the Vdsat of M7 over corners (0.19 V at slow_cold, 0.29 V
-* at 1.08 V and 85 C with fast devices), where a resistor's drop grew with the
-* bias current and left M5 no room at 85 C.
+* Its drop follows the Vdsat of M7 over corners, which puts the folding nodes
+* at 0.19 V at slow_cold and 0.29 V at 1.08 V and 85 C with fast devices; a
+* resistor's drop grew with the bias current and left M5 no room at 85 C.
 XB4   VCN   VBP   VDDI VDDI sg13_lv_pmos w=4u   l=0.5u
 XB5   VCN   VCN   NCR  VSS  sg13_lv_nmos w=8u   l=1u
 XB6   NCR   VCN   VSS  VSS  sg13_lv_nmos w=1.1u l=1u

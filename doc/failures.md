@@ -606,8 +606,9 @@ Fix, in four parts:
 X1 = VDDI - Vsg9 has to clear the NMOS cascode at 1.08 V and 85 C and stay
 under the PMOS cascode at fast_hot, and Vsg9 is lower with fast devices, so
 the window is narrow. A first cut with a 3 um diode (14 times IBIAS, about
-200 uA a side at typ) and M9 at 40 um met every headroom and gain row, but
-its SHA loop lost 17 deg at slow_cold, 53.6 deg against 60, where the
+200 uA a side at typ) and M9 at 40 um met ota_gain everywhere and
+ota_headroom at the sign-off corners, but its SHA loop lost 17 deg at
+slow_cold, 53.6 deg against 60, where the
 second stage ran only 130 to 150 uA (`signoff sim signoff/arnad.toml ota_loop
 --corner slow_cold`, drawn OTA, uncommitted). The 2.5 um diode and the wider
 M9 give back gm2 at the same X1.
